@@ -1,0 +1,22 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+include rtl/rtl.mk
+
+.PHONY: all build channel test signoff clean
+
+all: build
+
+build: cosim synth
+
+# typical corner of the whole channel, and its output spectrum
+channel: build
+	$(SIGNOFF) sim signoff/rio_sinc.toml channel --corner typical --samples 0
+	$(PYTHON) -m measure.channel build/signoff/rio_sinc.sim.channel/spec/channel/typical/channel.txt --png doc/channel_spectrum.png
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/rio_sinc.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+rio-sinc bias start-up from a supply ramp
+
+.include spice/bias.spice
+.include spice/lnta.spice
+.include benches/rf_match.inc
+
+* supply ramps from 0 to vdd in 1 us, the op before the transient sees the dc value
+vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
+rsupply supply vdd 1
+
+xbias vdd 0 vgn vcasn vbp vcm vbl cm_ctrl cm_sense bias
+
+xlnta vdd 0 rf_p rf_n deg_p deg_n out_p out_n vgn vcasn vbl cm_ctrl cm_sense lnta
+xmatch src_p src_n rf_p rf_n deg_p deg_n 0 rf_match
+rsource_p src_p 0 25
+rsource_n src_n 0 25
+
+* next stage, cdec into the dec node of each side
+xcdec_p out_p dec_p cap_cmim w=36.5u l=36.5u
+xcdec_n out_n dec_n cap_cmim w=36.5u l=36.5u
+xcdec_gnd_p dec_p 0 cap_cmim w=44.7u l=44.7u
+xcdec_gnd_n dec_n 0 cap_cmim w=44.7u l=44.7u
+xrdec_p dec_p vcm 0 rppd w=0.5u l=390u
+xrdec_n dec_n vcm 0 rppd w=0.5u l=390u
+
+* copy of the reference current through a vbp mirror, 50 uA nominal
+xmirror mirror_drain vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+vmeter mirror_drain 0 0
+
+.control
+set num_threads=1
+op
+let iref_op = i(vmeter)
+tran 10n 8u uic
+let iref = i(vmeter)
+let expected = iref * 0 + op1.iref_op
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt iref expected
+.endc
+
+.end

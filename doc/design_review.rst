@@ -1,0 +1,120 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by reviewers who had
+no part in the plan and worked concrete cases through it by hand. A second
+reading of the plan added cases C1 to C3. Every finding below was fixed in the
+plan before design started, and each names the bench or run that covers it.
+Where that bench does not exist yet, the part that will bring it is named and
+the item stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - With the I- pair crossed onto the same node as I+, the odd cells hold
+       demodulated samples and straight reads sum to zero in channel; with
+       both pairs straight and only the history capacitor crossed, the
+       shared node is never rotated and costs about 9 dB of gain.
+     - Two nodes per path: the I+ pair feeds node 0 straight (cells 0 and 2),
+       the I- pair feeds node 1 crossed (cells 1 and 3), every unit is read
+       straight, and the history capacitor is rotated with its own switches.
+     - ``channel`` at typical (row ``function_typical``); the impulse
+       response run ``make impulse`` prints the eight coefficients referred
+       to dec (``doc/impulse_response.rst``).
+   * - R2
+     - serious
+     - With one node per path a select must change inside a 576 ps window;
+       clock buffer, flip-flop and driver delays leave the old select on
+       into the next window and the history capacitor wipes the held sample.
+     - A select is set one slot early and cleared by the edge that closes its
+       window, so each node has 576 ps of break-before-make and 1.15 ns to
+       turn on.
+     - ``power`` prints ``select_overlap`` with the synthesised sequencer on
+       transistors (project row ``select_overlap``); the routed slack rows
+       come with the flow, which is not built yet (pending).
+   * - R3
+     - serious
+     - An asynchronous reset release or a runt clock leaves two tokens or
+       none in a one-hot ring, and a plain ring keeps the fault.
+     - Reset is released synchronously to each ring's own edge, and stage 0
+       loads the NOR of stages 0 to 10, so a ring repairs itself within one
+       revolution.
+     - ``logic`` (rows ``logic_bench`` and ``logic_reset``) forces a double
+       token, a lost token and reset releases at every clk2 phase, and
+       prints the cycles to recover.
+   * - R4
+     - serious
+     - With the parasitic capacitance at dec and at the LNTA output, the gain
+       is about 5.5 dB below the ideal charge-sampling figure, and a model
+       built from gm, Ro and unit capacitances alone reads 4.6 dB high.
+     - The parasitic term is budgeted at -5.5 dB, and the model takes the
+       parasitic capacitances from block simulations at each corner.
+     - ``model_agreement`` at every corner; the model is not built yet
+       (pending).
+   * - R5
+     - serious
+     - A 400 ns whole-channel run with 30 ps edges needs 10 to 15 minutes,
+       and a separate agreement bench would repeat it five times.
+     - 50 ns of settling, a 295 ns record, one channel run a corner that also
+       feeds the model.
+     - The CPU time of each channel run is recorded with the run
+       (``doc/runtime.rst``).
+   * - R6
+     - minor
+     - At slow_cold a switch conducts only near the top of the gate swing;
+       with a 100 ps time constant the residue is 0.6% of a step.
+     - Size the history switch, sampling pair and select for at most 80 ps
+       with the real driver edges.
+     - ``settle`` at slow_cold (row ``settling``).
+   * - R7
+     - minor
+     - The follower's current source has about 0.1 V left at slow_cold and
+       leaves saturation on positive peaks.
+     - The current source keeps at least 0.1 V above saturation at slow_cold
+       with a full-scale output.
+     - ``channel`` prints ``buffer_margin_v`` at every corner.
+   * - R8
+     - minor
+     - At slow_cold a -20 dBm in-band tone opens the switches on its peaks;
+       compression starts near -25 dBm and no row covers it.
+     - The datasheet states the input level at 1 dB compression.
+     - A compression sweep as a make target; not built yet (pending).
+   * - R9
+     - minor
+     - The power breakdown added to 7.0 mW while the table said 7.5 mW.
+     - Corrected to 7.0 mW.
+     - ``power`` (row ``power``).
+   * - C1
+     - serious
+     - The rings see only clk2, which looks the same in I+ and I- windows;
+       a reset release one clk2 cycle late, or a repair at the wrong stage,
+       puts slot 0 on an I- window for good, and the I and Q rings could
+       start out of step.
+     - The sequencer takes ``lo_half`` (high during I+ and Q+), sampled at
+       the falling clk2 edge where it is stable; stage 0 loads only in an
+       I+ slot, and the Q ring is started from the I ring.
+     - ``logic`` releases reset and removes tokens in both slot parities.
+   * - C2
+     - serious
+     - No row runs the filter with the sequencer's real delays; the channel
+       rows could all pass on zero-delay RTL.
+     - The channel run at slow_hot and fast_cold with the routed
+       sequencer's clk2-to-phase delays of that corner.
+     - Not built yet: needs the routed sequencer (pending). The ``power``
+       run at typical uses the synthesised sequencer on transistors.
+   * - C3
+     - serious
+     - The Q path could be dead or inverted while an FFT of I meets every
+       row.
+     - The channel run evaluates both paths; ``gain_db`` and
+       ``rejection_db`` are the lower of I and Q.
+     - ``channel``: project rows ``iq_gain_error`` (at most 1 dB) and
+       ``quadrature`` (wanted sideband at least 20 dB above the image).

@@ -1,0 +1,15 @@
+Settling bench without a step
+=============================
+
+The first settling bench charged the I history capacitor to 0.2 V
+differential and waited for the cells to share it. By the time the ring made
+its first select, 5 ns after the start, the history voltage had fallen to
+5 mV, and the measurement stopped on a window with no step to measure.
+
+Cause. Before the first select, the history capacitor is switched onto nodes
+0 and 1 in every I window, and through the sampling pairs onto dec, whose
+voltage turns over each window. Each window takes a large share of its charge.
+
+Fix. The bench now charges the cells of bank 0 instead, which integrate first
+after reset and are not reset before their own windows, so every one of them
+meets the history capacitor with a full step.
