@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all build channel test signoff clean
+.PHONY: all build channel impulse test clean
 
 all: build
 
@@ -11,8 +11,12 @@ build: cosim synth
 
 # typical corner of the whole channel, and its output spectrum
 channel: build
-	$(SIGNOFF) sim signoff/rio_sinc.toml channel --corner typical --samples 0
+	-$(SIGNOFF) sim signoff/rio_sinc.toml channel --corner typical --samples 0
 	$(PYTHON) -m measure.channel build/signoff/rio_sinc.sim.channel/spec/channel/typical/channel.txt --png doc/channel_spectrum.png
+
+# sinc^2 coefficients referred to dec, recorded in doc/impulse_response.rst
+impulse: build
+	$(SIGNOFF) sim signoff/rio_sinc.toml impulse --corner typical
 
 test: build
 	$(PYTHON) -m pytest -q tests

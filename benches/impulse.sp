@@ -1,0 +1,94 @@
+rio-sinc sinc^2 coefficients referred to dec: multitone input, fit of the I output against dec
+
+.include spice/bias.spice
+.include spice/lnta.spice
+.include spice/sampler.spice
+.include spice/sinc_drivers.spice
+.include spice/sinc_core.spice
+.include spice/out_buffer.spice
+.include spice/rio_sinc.spice
+.include benches/rf_match.inc
+.include benches/sequencer_rtl.inc
+
+.param fc=433.92e6
+.param tlo={1/fc}
+* eight tones of -40 dBm each (6.325 mV peak of emf), spread over both sides of Fc,
+* so that every eight consecutive samples at dec are independent
+.param emf=6.3246e-3
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+* differential 50 ohm source, both tones
+vtone0p emf_p tp0 dc 0 sin(0 {emf/2} 437.31e6)
+vtone0n emf_n tn0 dc 0 sin(0 {-emf/2} 437.31e6)
+vtone1p tp0 tp1 dc 0 sin(0 {emf/2} 491.55e6)
+vtone1n tn0 tn1 dc 0 sin(0 {-emf/2} 491.55e6)
+vtone2p tp1 tp2 dc 0 sin(0 {emf/2} 335.61e6)
+vtone2n tn1 tn2 dc 0 sin(0 {-emf/2} 335.61e6)
+vtone3p tp2 tp3 dc 0 sin(0 {emf/2} 583.08e6)
+vtone3n tn2 tn3 dc 0 sin(0 {-emf/2} 583.08e6)
+vtone4p tp3 tp4 dc 0 sin(0 {emf/2} 233.91e6)
+vtone4n tn3 tn4 dc 0 sin(0 {-emf/2} 233.91e6)
+vtone5p tp4 tp5 dc 0 sin(0 {emf/2} 657.66e6)
+vtone5n tn4 tn5 dc 0 sin(0 {-emf/2} 657.66e6)
+vtone6p tp5 tp6 dc 0 sin(0 {emf/2} 735.63e6)
+vtone6n tn5 tn6 dc 0 sin(0 {-emf/2} 735.63e6)
+vtone7p tp6 0 dc 0 sin(0 {emf/2} 101.70e6)
+vtone7n tn6 0 dc 0 sin(0 {-emf/2} 101.70e6)
+rsrc_p emf_p src_p 25
+rsrc_n emf_n src_n 25
+xmatch src_p src_n rf_p rf_n deg_p deg_n 0 rf_match
+
+* quadrature 25% LO through 50 ohm, 30 ps edges
+vlo1 lo1 0 pulse(0 {vdd} 0 30p 30p {tlo/4-30p} {tlo})
+vlo2 lo2 0 pulse(0 {vdd} {tlo/4} 30p 30p {tlo/4-30p} {tlo})
+vlo3 lo3 0 pulse(0 {vdd} {tlo/2} 30p 30p {tlo/4-30p} {tlo})
+vlo4 lo4 0 pulse(0 {vdd} {3*tlo/4} 30p 30p {tlo/4-30p} {tlo})
+rlo1 lo1 lo_ip 50
+rlo2 lo2 lo_qp 50
+rlo3 lo3 lo_in 50
+rlo4 lo4 lo_qn 50
+
+* reset released at 5 ns, away from any clk2 edge
+vrst rst 0 pwl(0 0 5.3n 0 5.33n {vdd})
+rrst rst rst_n 50
+
+xseq vdd 0 clk2 rst_n lo_half
++ seq_i0 seq_i1 seq_i2 seq_i3 seq_i4 seq_i5 seq_i6 seq_i7 seq_i8 seq_i9 seq_i10
++ seq_i11 seq_i12 seq_i13 seq_i14 seq_i15 seq_i16 seq_i17 seq_i18 seq_i19 seq_i20
++ seq_q0 seq_q1 seq_q2 seq_q3 seq_q4 seq_q5 seq_q6 seq_q7 seq_q8 seq_q9 seq_q10
++ seq_q11 seq_q12 seq_q13 seq_q14 seq_q15 seq_q16 seq_q17 seq_q18 seq_q19 seq_q20 sequencer_rtl
+
+xdut vdd 0 rf_p rf_n deg_p deg_n lo_ip lo_qp lo_in lo_qn clk2 lo_half
++ seq_i0 seq_i1 seq_i2 seq_i3 seq_i4 seq_i5 seq_i6 seq_i7 seq_i8 seq_i9 seq_i10
++ seq_i11 seq_i12 seq_i13 seq_i14 seq_i15 seq_i16 seq_i17 seq_i18 seq_i19 seq_i20
++ seq_q0 seq_q1 seq_q2 seq_q3 seq_q4 seq_q5 seq_q6 seq_q7 seq_q8 seq_q9 seq_q10
++ seq_q11 seq_q12 seq_q13 seq_q14 seq_q15 seq_q16 seq_q17 seq_q18 seq_q19 seq_q20
++ out_ip out_in out_qp out_qn rio_sinc
+
+* ADC sampling capacitors, 0.3 pF
+xadc1 out_ip 0 cap_cmim w=14.1u l=14.1u
+xadc2 out_in 0 cap_cmim w=14.1u l=14.1u
+xadc3 out_qp 0 cap_cmim w=14.1u l=14.1u
+xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
+
+* ngspice cuts trtol to 1 wherever XSPICE devices are present, which doubles the time points;
+* the bridges' edges are breakpoints already, so the analog default is kept
+.option xtrtol=7
+
+.control
+save v(xdut.xsamp.g_ip) v(xdut.xsamp.g_in) v(xdut.xsamp.decp) v(xdut.xsamp.decn) v(xdut.filt_ip) v(xdut.filt_in)
+tran 10p 240n 0 10p
+let lo_pos = v(xdut.xsamp.g_ip)
+let lo_neg = v(xdut.xsamp.g_in)
+let dec_p = v(xdut.xsamp.decp)
+let dec_n = v(xdut.xsamp.decn)
+let filt_p = v(xdut.filt_ip)
+let filt_n = v(xdut.filt_in)
+set wr_singlescale
+set wr_vecnames
+wrdata impulse.txt lo_pos lo_neg dec_p dec_n filt_p filt_n
+.endc
+
+.end

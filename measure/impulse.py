@@ -1,0 +1,107 @@
+"""The sinc² coefficients referred to dec, fitted from a multitone run of the channel."""
+
+import os
+import sys
+
+import numpy as np
+
+from .cli import format_figures, input_path, parser, run
+from .settle import crossings
+from .wrdata import DataError, find_vector, read_table
+
+PROG = "measure.impulse"
+DEFAULT_NAME = "impulse.txt"
+TAPS = 8
+SPAN = 12
+LO_PERIOD = 1 / 433.92e6
+
+
+def window_ends(time, lo_pos, lo_neg, level):
+    """Times where the I+ and I- gates start to fall, in order, each with its sign: +1 for I+."""
+    ends = [(when, 1) for when in crossings(time, lo_pos, 1.8 * level, False)]
+    ends += [(when, -1) for when in crossings(time, lo_neg, 1.8 * level, False)]
+    ends.sort()
+    if len(ends) < 2 * SPAN:
+        raise DataError(f"only {len(ends)} integration windows in the record")
+    signs = [sign for _, sign in ends]
+    if any(a == b for a, b in zip(signs, signs[1:])):
+        raise DataError("the I+ and I- windows do not alternate")
+    return np.array([when for when, _ in ends])
+
+
+def fit(samples, outputs, newest):
+    """Least-squares fit of output[m] = hold * output[m-1] + sum_k g[k] * samples[newest[m] - k].
+
+    Returns (g with the newest window first, hold, relative rms residual).
+    """
+    rows, targets = [], []
+    for m in range(1, len(outputs)):
+        if newest[m] - SPAN + 1 < 0:
+            continue
+        rows.append(np.concatenate(([outputs[m - 1]], samples[newest[m] - SPAN + 1:newest[m] + 1][::-1])))
+        targets.append(outputs[m])
+    if len(rows) < 2 * (SPAN + 1):
+        raise DataError(f"{len(rows)} output samples are too few to fit {SPAN + 1} terms")
+    rows, targets = np.array(rows), np.array(targets)
+    solution, *_ = np.linalg.lstsq(rows, targets, rcond=None)
+    residual = np.sqrt(np.mean((rows @ solution - targets) ** 2)) / np.sqrt(np.mean(targets ** 2))
+    return solution[1:], solution[0], residual
+
+
+def coefficients(taps):
+    """The seven taps of largest energy and the newer one after them, oldest first, 16 units in all.
+
+    The newest of the eight is the zero coefficient, which no energy search can place.
+    """
+    energy = [np.sum(taps[start:start + TAPS - 1] ** 2) for start in range(1, SPAN - TAPS + 2)]
+    start = 1 + int(np.argmax(energy))
+    chosen = taps[start - 1:start - 1 + TAPS][::-1]
+    total = np.sum(np.abs(chosen))
+    if total < 1e-12:
+        raise DataError("the fitted filter is zero")
+    return 16 * chosen / total
+
+
+def impulse_figures(time, vectors, level, t_first, path="impulse.txt"):
+    """c0 to c7 referred to dec, the output hold factor and the fit residual."""
+    ends = window_ends(time, find_vector(vectors, "lo_pos", path), find_vector(vectors, "lo_neg", path), level)
+    dec = find_vector(vectors, "dec_p", path) - find_vector(vectors, "dec_n", path)
+    output = find_vector(vectors, "filt_p", path) - find_vector(vectors, "filt_n", path)
+    samples = np.interp(ends, time, dec)
+
+    best = None
+    for phase in (0, 1):
+        instants = np.arange(t_first + phase * LO_PERIOD, time[-1], 2 * LO_PERIOD)
+        newest = np.searchsorted(ends, instants) - 1
+        keep = newest >= 0
+        taps, hold, residual = fit(samples, np.interp(instants[keep], time, output), newest[keep])
+        if best is None or residual < best[2]:
+            best = (taps, hold, residual)
+    taps, hold, residual = best
+    figures = {f"c{index}": value for index, value in enumerate(coefficients(taps))}
+    figures |= {"hold": hold, "fit_residual_pct": 100 * residual}
+    return figures
+
+
+def main(argv=None):
+    arguments = parser(PROG, "Sinc² coefficients referred to dec, from a multitone channel run.", DEFAULT_NAME)
+    arguments.add_argument("--level", type=float, help="half the supply in V (default: from $SIGNOFF_VDD)")
+    arguments.add_argument("--t-first", type=float, required=True,
+                           help="first output sampling instant in s, 150 ps before an I+ window opens")
+    options = arguments.parse_args(argv)
+
+    def body():
+        level = options.level
+        if level is None:
+            if "SIGNOFF_VDD" not in os.environ:
+                raise DataError("no --level given and SIGNOFF_VDD is not set")
+            level = float(os.environ["SIGNOFF_VDD"]) / 2
+        path = input_path(options.file, DEFAULT_NAME)
+        _, time, vectors = read_table(path)
+        return format_figures(impulse_figures(time, vectors, level, options.t_first, path))
+
+    return run(PROG, body)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
