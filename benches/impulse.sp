@@ -1,4 +1,4 @@
-rio-sinc sinc^2 coefficients referred to dec: multitone input, fit of the I output against dec
+rio-sinc sinc^2 coefficients referred to dec: multitone input, fit of the I output against the I cells
 
 .include spice/bias.spice
 .include spice/lnta.spice
@@ -79,6 +79,8 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 
 .control
 save v(xdut.xsamp.g_ip) v(xdut.xsamp.g_in) v(xdut.xsamp.decp) v(xdut.xsamp.decn) v(xdut.filt_ip) v(xdut.filt_in)
+save v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(xdut.phi9) v(xdut.phi10) v(xdut.phi11)
+save v(xdut.xsinci.xbank0.xc0.ap) v(xdut.xsinci.xbank0.xc0.an) v(xdut.xsinci.xbank0.xc1.ap) v(xdut.xsinci.xbank0.xc1.an) v(xdut.xsinci.xbank0.xc2.ap) v(xdut.xsinci.xbank0.xc2.an) v(xdut.xsinci.xbank0.xc3.ap) v(xdut.xsinci.xbank0.xc3.an) v(xdut.xsinci.xbank1.xc0.ap) v(xdut.xsinci.xbank1.xc0.an) v(xdut.xsinci.xbank1.xc1.ap) v(xdut.xsinci.xbank1.xc1.an) v(xdut.xsinci.xbank1.xc2.ap) v(xdut.xsinci.xbank1.xc2.an) v(xdut.xsinci.xbank1.xc3.ap) v(xdut.xsinci.xbank1.xc3.an) v(xdut.xsinci.xbank2.xc0.ap) v(xdut.xsinci.xbank2.xc0.an) v(xdut.xsinci.xbank2.xc1.ap) v(xdut.xsinci.xbank2.xc1.an) v(xdut.xsinci.xbank2.xc2.ap) v(xdut.xsinci.xbank2.xc2.an) v(xdut.xsinci.xbank2.xc3.ap) v(xdut.xsinci.xbank2.xc3.an)
 tran 10p 240n 0 10p
 let lo_pos = v(xdut.xsamp.g_ip)
 let lo_neg = v(xdut.xsamp.g_in)
@@ -86,9 +88,45 @@ let dec_p = v(xdut.xsamp.decp)
 let dec_n = v(xdut.xsamp.decn)
 let filt_p = v(xdut.filt_ip)
 let filt_n = v(xdut.filt_in)
+let sel0 = v(xdut.phi0)
+let cell0_p = v(xdut.xsinci.xbank0.xc0.ap)
+let cell0_n = v(xdut.xsinci.xbank0.xc0.an)
+let sel1 = v(xdut.phi1)
+let cell1_p = v(xdut.xsinci.xbank0.xc1.ap)
+let cell1_n = v(xdut.xsinci.xbank0.xc1.an)
+let sel2 = v(xdut.phi2)
+let cell2_p = v(xdut.xsinci.xbank0.xc2.ap)
+let cell2_n = v(xdut.xsinci.xbank0.xc2.an)
+let sel3 = v(xdut.phi3)
+let cell3_p = v(xdut.xsinci.xbank0.xc3.ap)
+let cell3_n = v(xdut.xsinci.xbank0.xc3.an)
+let sel4 = v(xdut.phi4)
+let cell4_p = v(xdut.xsinci.xbank1.xc0.ap)
+let cell4_n = v(xdut.xsinci.xbank1.xc0.an)
+let sel5 = v(xdut.phi5)
+let cell5_p = v(xdut.xsinci.xbank1.xc1.ap)
+let cell5_n = v(xdut.xsinci.xbank1.xc1.an)
+let sel6 = v(xdut.phi6)
+let cell6_p = v(xdut.xsinci.xbank1.xc2.ap)
+let cell6_n = v(xdut.xsinci.xbank1.xc2.an)
+let sel7 = v(xdut.phi7)
+let cell7_p = v(xdut.xsinci.xbank1.xc3.ap)
+let cell7_n = v(xdut.xsinci.xbank1.xc3.an)
+let sel8 = v(xdut.phi8)
+let cell8_p = v(xdut.xsinci.xbank2.xc0.ap)
+let cell8_n = v(xdut.xsinci.xbank2.xc0.an)
+let sel9 = v(xdut.phi9)
+let cell9_p = v(xdut.xsinci.xbank2.xc1.ap)
+let cell9_n = v(xdut.xsinci.xbank2.xc1.an)
+let sel10 = v(xdut.phi10)
+let cell10_p = v(xdut.xsinci.xbank2.xc2.ap)
+let cell10_n = v(xdut.xsinci.xbank2.xc2.an)
+let sel11 = v(xdut.phi11)
+let cell11_p = v(xdut.xsinci.xbank2.xc3.ap)
+let cell11_n = v(xdut.xsinci.xbank2.xc3.an)
 set wr_singlescale
 set wr_vecnames
-wrdata impulse.txt lo_pos lo_neg dec_p dec_n filt_p filt_n
+wrdata impulse.txt lo_pos lo_neg dec_p dec_n filt_p filt_n sel0 cell0_p cell0_n sel1 cell1_p cell1_n sel2 cell2_p cell2_n sel3 cell3_p cell3_n sel4 cell4_p cell4_n sel5 cell5_p cell5_n sel6 cell6_p cell6_n sel7 cell7_p cell7_n sel8 cell8_p cell8_n sel9 cell9_p cell9_n sel10 cell10_p cell10_n sel11 cell11_p cell11_n
 .endc
 
 .end

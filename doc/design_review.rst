@@ -1,12 +1,15 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by reviewers who had
-no part in the plan and worked concrete cases through it by hand. A second
-reading of the plan added cases C1 to C3. Every finding below was fixed in the
-plan before design started, and each names the bench or run that covers it.
-Where that bench does not exist yet, the part that will bring it is named and
-the item stands on ``signoff/pending``.
+The architecture was reviewed before any circuit was drawn, by working
+concrete cases through the plan by hand: headroom, range, stability and
+start-up at the worst corner, the sequencer's sequences and the run time of
+the longest simulation. Findings R1 to R9 were fixed in the plan before
+design started. Cases C1 to C3 came from a second reading of the plan and
+were fixed in the design, except C2, which waits for the routed sequencer.
+Each row names the bench or run that covers it. Where that bench does not
+exist yet, the row names the part that will bring it, and the item stands on
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

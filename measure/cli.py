@@ -19,6 +19,15 @@ def input_path(argument, default_name):
     return Path(folder) / default_name
 
 
+def logic_level(given):
+    """The given threshold, or half the corner's supply from $SIGNOFF_VDD."""
+    if given is not None:
+        return given
+    if "SIGNOFF_VDD" not in os.environ:
+        raise DataError("no --level given and SIGNOFF_VDD is not set")
+    return float(os.environ["SIGNOFF_VDD"]) / 2
+
+
 def format_figures(figures):
     """Lines 'name = number' for signoff, refusing any value that is not a finite number."""
     lines = []

@@ -1,11 +1,10 @@
 """The sinc² coefficients referred to dec, fitted from a multitone run of the channel."""
 
-import os
 import sys
 
 import numpy as np
 
-from .cli import format_figures, input_path, parser, run
+from .cli import format_figures, input_path, logic_level, parser, run
 from .settle import crossings
 from .wrdata import DataError, find_vector, read_table
 
@@ -13,11 +12,12 @@ PROG = "measure.impulse"
 DEFAULT_NAME = "impulse.txt"
 TAPS = 8
 SPAN = 12
+CELLS = 12
 LO_PERIOD = 1 / 433.92e6
 
 
 def window_ends(time, lo_pos, lo_neg, level):
-    """Times where the I+ and I- gates start to fall, in order, each with its sign: +1 for I+."""
+    """Times where the I+ and I- gates start to fall, in order, and their signs: +1 for I+."""
     ends = [(when, 1) for when in crossings(time, lo_pos, 1.8 * level, False)]
     ends += [(when, -1) for when in crossings(time, lo_neg, 1.8 * level, False)]
     ends.sort()
@@ -26,7 +26,7 @@ def window_ends(time, lo_pos, lo_neg, level):
     signs = [sign for _, sign in ends]
     if any(a == b for a, b in zip(signs, signs[1:])):
         raise DataError("the I+ and I- windows do not alternate")
-    return np.array([when for when, _ in ends])
+    return np.array([when for when, _ in ends]), np.array(signs)
 
 
 def fit(samples, outputs, newest):
@@ -62,12 +62,37 @@ def coefficients(taps):
     return 16 * chosen / total
 
 
+def cell_samples(time, vectors, ends, signs, level, path):
+    """Each window's sample referred to dec: the voltage of the cell that took it, with the sign of
+    the pair that fed that cell. The sign is read off dec, by correlation over all of the cell's
+    windows, because dec also carries the LNTA current's drop across the switches."""
+    dec = np.interp(ends, time, find_vector(vectors, "dec_p", path) - find_vector(vectors, "dec_n", path))
+    cells, voltages = np.zeros(len(ends), dtype=int), np.zeros(len(ends))
+    for index, (end, sign) in enumerate(zip(ends, signs)):
+        # the next select on the other node is already on; cells 0, 2, ... take the I+ windows
+        chosen = [cell for cell in range(int(sign < 0), CELLS, 2)
+                  if np.interp(end, time, find_vector(vectors, f"sel{cell}", path)) > level]
+        if len(chosen) != 1:
+            raise DataError(f"{len(chosen)} cell selects are on at the window ending at {end:.4g} s")
+        cells[index] = chosen[0]
+        voltage = find_vector(vectors, f"cell{cells[index]}_p", path) - find_vector(vectors, f"cell{cells[index]}_n", path)
+        voltages[index] = np.interp(end, time, voltage)
+    samples = np.zeros(len(ends))
+    for cell in range(CELLS):
+        mine = cells == cell
+        if not np.any(mine):
+            raise DataError(f"cell {cell} took no window")
+        samples[mine] = voltages[mine] * np.sign(np.dot(voltages[mine], dec[mine]))
+    return samples
+
+
 def impulse_figures(time, vectors, level, t_first, path="impulse.txt"):
     """c0 to c7 referred to dec, the output hold factor and the fit residual."""
-    ends = window_ends(time, find_vector(vectors, "lo_pos", path), find_vector(vectors, "lo_neg", path), level)
-    dec = find_vector(vectors, "dec_p", path) - find_vector(vectors, "dec_n", path)
+    ends, signs = window_ends(time, find_vector(vectors, "lo_pos", path), find_vector(vectors, "lo_neg", path), level)
+    recent = ends > t_first - (SPAN + 2) * LO_PERIOD / 2
+    ends, signs = ends[recent], signs[recent]
     output = find_vector(vectors, "filt_p", path) - find_vector(vectors, "filt_n", path)
-    samples = np.interp(ends, time, dec)
+    samples = cell_samples(time, vectors, ends, signs, level, path)
 
     best = None
     for phase in (0, 1):
@@ -91,11 +116,7 @@ def main(argv=None):
     options = arguments.parse_args(argv)
 
     def body():
-        level = options.level
-        if level is None:
-            if "SIGNOFF_VDD" not in os.environ:
-                raise DataError("no --level given and SIGNOFF_VDD is not set")
-            level = float(os.environ["SIGNOFF_VDD"]) / 2
+        level = logic_level(options.level)
         path = input_path(options.file, DEFAULT_NAME)
         _, time, vectors = read_table(path)
         return format_figures(impulse_figures(time, vectors, level, options.t_first, path))

@@ -1,11 +1,10 @@
 """Charge-sharing residue at the end of each integration window, from settle.txt."""
 
-import os
 import sys
 
 import numpy as np
 
-from .cli import format_figures, input_path, parser, run
+from .cli import format_figures, input_path, logic_level, parser, run
 from .wrdata import DataError, find_vector, read_table
 
 PROG = "measure.settle"
@@ -76,11 +75,7 @@ def main(argv=None):
     options = arguments.parse_args(argv)
 
     def body():
-        level = options.level
-        if level is None:
-            if "SIGNOFF_VDD" not in os.environ:
-                raise DataError("no --level given and SIGNOFF_VDD is not set")
-            level = float(os.environ["SIGNOFF_VDD"]) / 2
+        level = logic_level(options.level)
         path = input_path(options.file, DEFAULT_NAME)
         _, time, vectors = read_table(path)
         return format_figures(settle_figures(time, vectors, level, path))

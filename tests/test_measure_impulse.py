@@ -16,7 +16,7 @@ SINC = np.array([1, -2, 3, -4, 3, -2, 1, 0], dtype=float)
 HOPS = 60
 
 
-def record(coefficients=SINC, hold=1 / 3, seed=1):
+def record(coefficients=SINC, hold=1 / 3, seed=1, crossed_error=0.0):
     """Gates, dec and a held output as the channel makes them; hops start at even LO periods."""
     generator = np.random.default_rng(seed)
     time = np.arange(0, HOPS * 2 * T, 5e-12)
@@ -32,8 +32,20 @@ def record(coefficients=SINC, hold=1 / 3, seed=1):
     for hop in range(2, HOPS):
         held = hold * held + np.dot(coefficients, samples[4 * hop - 8:4 * hop]) / 16
         output[time >= hop * 2 * T] = held
-    return time, {"lo_pos": lo_pos, "lo_neg": lo_neg, "dec_p": dec / 2, "dec_n": -dec / 2,
-                  "filt_p": output / 2, "filt_n": -output / 2}
+    vectors = {"lo_pos": lo_pos, "lo_neg": lo_neg, "dec_p": dec / 2, "dec_n": -dec / 2,
+               "filt_p": output / 2, "filt_n": -output / 2}
+    # cell k takes window n = k mod 12: selected from a slot early until just after its window,
+    # holding the sample with the sign of its pair (crossed on I-)
+    for cell in range(12):
+        select, held = np.zeros_like(time), np.zeros_like(time)
+        for index in range(cell, windows, 12):
+            start = starts[index]
+            select[(time >= start - T / 2) & (time < start + T / 4 + 50e-12)] = VDD
+            sign = 1 if index % 2 == 0 else -1
+            held[time >= start] = sign * samples[index] * (1 + 0.1 * crossed_error)
+        vectors[f"sel{cell}"] = select
+        vectors[f"cell{cell}_p"], vectors[f"cell{cell}_n"] = held / 2, -held / 2
+    return time, vectors
 
 
 def test_sinc_coefficients_recovered():
@@ -61,6 +73,14 @@ def test_inverted_output_shows_its_sign():
     time, vectors = record(coefficients=-SINC)
     figures = impulse.impulse_figures(time, vectors, VDD / 2, 2 * T - 150e-12)
     assert figures["c0"] == pytest.approx(-1, abs=0.02)
+
+
+def test_dec_gives_the_sign_only():
+    time, vectors = record()
+    vectors["dec_p"] = vectors["dec_p"] * 1.3
+    vectors["dec_n"] = vectors["dec_n"] * 1.3
+    figures = impulse.impulse_figures(time, vectors, VDD / 2, 2 * T - 150e-12)
+    assert [figures[f"c{k}"] for k in range(8)] == pytest.approx(list(SINC), abs=0.02)
 
 
 def test_windows_out_of_order_raise():
