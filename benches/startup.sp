@@ -24,7 +24,7 @@ xrdec_p dec_p vcm 0 rppd w=0.5u l=390u
 xrdec_n dec_n vcm 0 rppd w=0.5u l=390u
 
 * copy of the reference current through a vbp mirror, 50 uA nominal
-xmirror mirror_drain vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmirror mirror_drain vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
 vmeter mirror_drain 0 0
 
 .control
