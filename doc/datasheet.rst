@@ -85,7 +85,102 @@ Blocks
 Performance
 -----------
 
-RESULTS_DATASHEET
+Figures from the schematic, first whole sign-off run of ``.ci/run``, one
+run for each bench and corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Conversion gain (dB)
+     - channel
+     - 24.50
+     - 23.21
+     - 17.68
+     - 26.16
+     - 20.26
+   * - Alias rejection (dB)
+     - channel
+     - 63.69
+     - 55.19
+     - 59.22
+     - 62.39
+     - 71.98
+   * - I/Q gain difference (dB)
+     - channel
+     - 0.005
+     - 0.071
+     - 0.143
+     - 0.061
+     - 0.049
+   * - Wanted sideband over image (dB)
+     - channel
+     - 47.8
+     - 40.6
+     - 39.9
+     - 46.7
+     - 50.2
+   * - Buffer current-source margin (V)
+     - channel
+     - 0.241
+     - 0.172
+     - 0.155
+     - 0.374
+     - 0.358
+   * - LNTA noise figure with the match (dB)
+     - noise
+     - 3.82
+     - 3.53
+     - 5.17
+     - 2.99
+     - 4.76
+   * - Worst S11, 425 to 443 MHz (dB)
+     - match
+     - -17.05
+     - -8.50
+     - -11.07
+     - -10.93
+     - -9.84
+   * - CMFB phase margin (deg)
+     - stability
+     - 73.6
+     - 74.3
+     - 115.2
+     - 64.6
+     - 99.6
+   * - Charge-sharing residue (%)
+     - settle
+     -
+     - 0.67
+     -
+     -
+     -
+   * - Supply power (mW)
+     - power
+     - 6.13
+     -
+     -
+     -
+     -
+   * - LNTA IIP3 (dBm)
+     - iip3
+     - -15.3
+     -
+     -
+     -
+     -
+
+Four mismatch samples of the channel at typical gave 24.26 to 24.53 dB of
+gain and 63.0 to 64.7 dB of alias rejection. The gain spread over the corners
+is 8.47 dB against the specification's 4 dB, and the noise figure misses 5 dB
+at slow_hot; both stand on ``signoff/pending``. The bias starts within 0.95 us
+of the end of... 
 
 The output spectrum of the channel run at typical (schematic, two tones of
 -40 dBm, 64 output samples) is ``doc/channel_spectrum.png``: the in-channel

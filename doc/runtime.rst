@@ -32,7 +32,7 @@ with eight or nine runs side by side:
 The spec check took 42 minutes and the whole of ``.ci/run`` 42.5 minutes.
 Both miss the plan, which allowed 8 minutes for a channel run and 30 minutes
 for the sign-off. Nearly all of a channel run is device evaluation: about
-7 ms for each Newton iteration, three iterations for each of the 50,000 time
+7 ms for each Newton iteration, three iterations for each of about 45,000 time
 points that the LO and phase edges force. ngspice cuts the transient
 tolerance to 1 wherever XSPICE devices are present, which nearly doubled the
 time points; the decks set ``xtrtol=7`` to keep the analog default.

@@ -27,7 +27,44 @@ sampling receiver*, sections 4.4 to 4.6 and 5.3 to 5.6.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet), from the
+first whole sign-off run of `.ci/run`, bench by bench as named. Corners:
+typical (tt, 1.20 V, 27 C), slow_cold and slow_hot (ss with the high resistor
+and capacitor corners, 1.08 V, -40 and 125 C), fast_cold and fast_hot (ff with
+the low ones, 1.32 V). The figure given is the worst over the corners that the
+row names; a row marked open stands on `signoff/pending`.
+
+| Row | Bench | Limit | Worst (where) | Range over corners | Status |
+|---|---|---|---|---|---|
+| Conversion gain, typical (function_typical) | channel | at least 14 dB | 24.50 dB | | met |
+| Conversion gain | channel | at least 14 dB | 17.68 dB (slow_hot) | 17.68 to 26.16 dB | met |
+| Gain spread over corners | channel | at most 4 dB | 8.47 dB | | open |
+| Alias rejection | channel | at least 40 dB | 55.19 dB (slow_cold) | 55.19 to 71.98 dB | met |
+| Alias rejection, 4 mismatch samples | channel | at least 40 dB | 63.03 dB | 63.03 to 64.69 dB | met |
+| I/Q gain difference | channel | at most 1 dB | 0.14 dB (slow_hot) | | met |
+| Wanted sideband over image, I + jQ | channel | at least 20 dB | 39.9 dB (slow_hot) | | met |
+| Buffer current-source margin | channel | at least 0.1 V | 0.155 V (slow_hot) | 0.155 to 0.374 V | met |
+| Charge-sharing residue | settle | at most 1% at slow_cold | 0.67% | | met |
+| LNTA noise figure with the match | noise | at most 5 dB | 5.17 dB (slow_hot) | 2.99 to 5.17 dB | open |
+| S11, 425 to 443 MHz, typical | match | at most -10 dB | -17.05 dB | | met |
+| S11, 425 to 443 MHz | match | at most -7 dB | -8.50 dB (slow_cold) | -17.05 to -8.50 dB | met |
+| LNTA IIP3 (stretch) | iip3 | at least -20 dBm | -15.3 dBm (typical) | | met |
+| Supply power, sequencer included | power | at most 16 mW | 6.13 mW (typical) | | met |
+| Select overlap on a node | power | none | none (typical) | | met |
+| CMFB loop phase margin | stability | at least 45 deg | 64.6 deg (fast_cold) | 64.6 to 115 deg | met |
+| Bias start-up after a 1 us ramp | startup | at most 5 us | 0.95 us at typical (bench mirror corrected after the run) | | see below |
+| Sequencer bench failures, unknown outputs | logic | 0, 0 | 0, 0 | | met |
+| Model agreement, model Monte Carlo | model | at most 1 dB, at least 40 dB | not built | | open |
+| Routed slack and route violations | flow | no negative slack, no violation | not built | | open |
+
+In that run the start-up bench printed 8 us at every corner, because its copy
+mirror still had the width of the first vbp diode (see
+`doc/notes/startup_mirror.rst`). With the mirror corrected, the start-up time
+at typical is 0.95 us (schematic, `signoff sim ... startup --corner typical`).
+
+The sinc² coefficients referred to dec, fitted from the multitone run of
+`make impulse` at typical, are +1.05 -1.97 +2.96 -3.94 +2.94 -2.10 +0.92
+-0.11 against +1 -2 +3 -4 +3 -2 +1 0 (`doc/impulse_response.rst`).
 
 ## Use
 
