@@ -70,9 +70,10 @@ The sinc² coefficients referred to dec, fitted from the multitone run of
 ## Use
 
 Two commands do all the set-up and checking on a machine with the tools
-below. The first runs the whole channel at the typical corner and writes its
-output spectrum to `doc/channel_spectrum.png`; the second runs the tests and
-the sign-off.
+below, and install the Python packages that the measurements import. The
+first runs the whole channel at the typical corner (about 20 minutes) and
+writes its output spectrum to `doc/channel_spectrum.png`; the second runs the
+tests and the whole sign-off (about 45 minutes on 8 cores).
 
 ```
 make channel
