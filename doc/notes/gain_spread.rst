@@ -21,6 +21,18 @@ and the output resistance to 3.2 kohm (1.9 kohm at fast_hot), but the
 stability bench gave 7 to 27 degrees of phase margin at the corners, so the
 change was not applied.
 
+Attempt 2, not kept yet. The cascode gate bias was rebuilt as a diode at the
+cascodes' density and length (2/0.5 um) over about 8 kohm of rppd, so that
+the input pair's drains sit near 0.2 V at every corner instead of rising to
+0.4 V when hot. The operating-point run gave a differential output
+resistance of 4.8 kohm at slow_hot and 4.2 kohm at fast_hot. Channel runs of
+a copy of the project (``signoff sim ... channel --corner slow_hot,fast_cold``,
+schematic) gave 20.72 dB at slow_hot, 3.0 dB more than before, and 25.95 dB
+at fast_cold, a spread of 5.2 dB between those two corners. The stability
+bench gave 65.8 to 90.5 degrees and S11 -8.13 dB at worst, but the noise
+figure at slow_hot rose from 5.17 to 5.33 dB. The change was not applied,
+because typical, slow_cold and fast_hot were not run with it.
+
 Open. The cascode gate bias must track the input pair's drain need instead of
 rising at the hot corners, and the CMFB needs more loop gain with its second
 pole at the LNTA output accounted for.
