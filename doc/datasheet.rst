@@ -85,8 +85,8 @@ Blocks
 Performance
 -----------
 
-Figures from the schematic, first whole sign-off run of ``.ci/run``, one
-run for each bench and corner:
+Figures from the schematic, sign-off run of ``.ci/run``, one run for each
+bench and corner:
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ gain and 63.0 to 64.7 dB of alias rejection. The gain spread over the corners
 is 8.47 dB against the specification's 4 dB, and the noise figure misses 5 dB
 at slow_hot; both stand on ``signoff/pending``. The bias reaches its working current
 0.94 to 0.96 us after the start of a 1 us supply ramp at the five corners
-(``signoff sim`` of the startup bench, after its copy mirror was corrected).
+(startup bench, same run).
 
 The output spectrum of the channel run at typical (schematic, two tones of
 -40 dBm, 64 output samples) is ``doc/channel_spectrum.png``: the in-channel

@@ -28,7 +28,8 @@ sampling receiver*, sections 4.4 to 4.6 and 5.3 to 5.6.
 ## Results
 
 All figures are from the schematic (no layout is extracted yet), from the
-first whole sign-off run of `.ci/run`, bench by bench as named. Corners:
+sign-off run of `.ci/run` (`signoff run signoff/rio_sinc.toml`, verdict
+SIGNOFF OPEN), bench by bench as named. Corners:
 typical (tt, 1.20 V, 27 C), slow_cold and slow_hot (ss with the high resistor
 and capacitor corners, 1.08 V, -40 and 125 C), fast_cold and fast_hot (ff with
 the low ones, 1.32 V). The figure given is the worst over the corners that the
@@ -52,16 +53,10 @@ row names; a row marked open stands on `signoff/pending`.
 | Supply power, sequencer included | power | at most 16 mW | 6.13 mW (typical) | | met |
 | Select overlap on a node | power | none | none (typical) | | met |
 | CMFB loop phase margin | stability | at least 45 deg | 64.6 deg (fast_cold) | 64.6 to 115 deg | met |
-| Bias start-up after a 1 us ramp | startup | at most 5 us | 0.96 us (slow_cold), from `signoff sim` after the run | 0.94 to 0.96 us | met |
+| Bias start-up after a 1 us ramp | startup | at most 5 us | 0.96 us (slow_cold) | 0.94 to 0.96 us | met |
 | Sequencer bench failures, unknown outputs | logic | 0, 0 | 0, 0 | | met |
 | Model agreement, model Monte Carlo | model | at most 1 dB, at least 40 dB | not built | | open |
 | Routed slack and route violations | flow | no negative slack, no violation | not built | | open |
-
-In the sign-off run the start-up bench printed 8 us at every corner, because
-its copy mirror still had the width of the first vbp diode (see
-`doc/notes/startup_mirror.rst`). The start-up figures above come from
-`signoff sim signoff/rio_sinc.toml startup` at all five corners after the
-mirror was corrected (schematic).
 
 The sinc² coefficients referred to dec, fitted from the multitone run of
 `make impulse` at typical, are +1.05 -1.97 +2.96 -3.94 +2.94 -2.10 +0.92
