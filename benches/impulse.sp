@@ -19,7 +19,7 @@ rio-sinc sinc^2 coefficients referred to dec: multitone input, fit of the I outp
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* differential 50 ohm source, both tones
+* differential 50 ohm source, eight tones in series
 vtone0p emf_p tp0 dc 0 sin(0 {emf/2} 437.31e6)
 vtone0n emf_n tn0 dc 0 sin(0 {-emf/2} 437.31e6)
 vtone1p tp0 tp1 dc 0 sin(0 {emf/2} 491.55e6)

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from .cli import format_figures, input_path, logic_level, parser, run
-from .settle import crossings
+from .settle import fall_starts
 from .wrdata import DataError, find_vector, read_table
 
 PROG = "measure.impulse"
@@ -18,8 +18,8 @@ LO_PERIOD = 1 / 433.92e6
 
 def window_ends(time, lo_pos, lo_neg, level):
     """Times where the I+ and I- gates start to fall, in order, and their signs: +1 for I+."""
-    ends = [(when, 1) for when in crossings(time, lo_pos, 1.8 * level, False)]
-    ends += [(when, -1) for when in crossings(time, lo_neg, 1.8 * level, False)]
+    ends = [(when, 1) for when in fall_starts(time, lo_pos, level)]
+    ends += [(when, -1) for when in fall_starts(time, lo_neg, level)]
     ends.sort()
     if len(ends) < 2 * SPAN:
         raise DataError(f"only {len(ends)} integration windows in the record")
@@ -67,16 +67,17 @@ def cell_samples(time, vectors, ends, signs, level, path):
     the pair that fed that cell. The sign is read off dec, by correlation over all of the cell's
     windows, because dec also carries the LNTA current's drop across the switches."""
     dec = np.interp(ends, time, find_vector(vectors, "dec_p", path) - find_vector(vectors, "dec_n", path))
+    selects = [find_vector(vectors, f"sel{cell}", path) for cell in range(CELLS)]
+    differential = [find_vector(vectors, f"cell{cell}_p", path) - find_vector(vectors, f"cell{cell}_n", path)
+                    for cell in range(CELLS)]
     cells, voltages = np.zeros(len(ends), dtype=int), np.zeros(len(ends))
     for index, (end, sign) in enumerate(zip(ends, signs)):
         # the next select on the other node is already on; cells 0, 2, ... take the I+ windows
-        chosen = [cell for cell in range(int(sign < 0), CELLS, 2)
-                  if np.interp(end, time, find_vector(vectors, f"sel{cell}", path)) > level]
+        chosen = [cell for cell in range(int(sign < 0), CELLS, 2) if np.interp(end, time, selects[cell]) > level]
         if len(chosen) != 1:
             raise DataError(f"{len(chosen)} cell selects are on at the window ending at {end:.4g} s")
         cells[index] = chosen[0]
-        voltage = find_vector(vectors, f"cell{cells[index]}_p", path) - find_vector(vectors, f"cell{cells[index]}_n", path)
-        voltages[index] = np.interp(end, time, voltage)
+        voltages[index] = np.interp(end, time, differential[chosen[0]])
     samples = np.zeros(len(ends))
     for cell in range(CELLS):
         mine = cells == cell

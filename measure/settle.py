@@ -21,6 +21,11 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def fall_starts(time, gate, level):
+    """Times where a gate starts to fall, through 90% of its swing (2 level)."""
+    return crossings(time, gate, 1.8 * level, False)
+
+
 def windows(time, gate, select, level):
     """(start, end) of every gate pulse that lies wholly inside a select pulse.
 
@@ -30,7 +35,7 @@ def windows(time, gate, select, level):
     """
     starts = crossings(time, gate, level, True)
     ends = crossings(time, gate, level, False)
-    falls = crossings(time, gate, 1.8 * level, False)
+    falls = fall_starts(time, gate, level)
     found = []
     for start in starts:
         later = ends[ends > start]

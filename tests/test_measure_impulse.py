@@ -16,7 +16,7 @@ SINC = np.array([1, -2, 3, -4, 3, -2, 1, 0], dtype=float)
 HOPS = 60
 
 
-def record(coefficients=SINC, hold=1 / 3, seed=1, crossed_error=0.0):
+def record(coefficients=SINC, hold=1 / 3, seed=1):
     """Gates, dec and a held output as the channel makes them; hops start at even LO periods."""
     generator = np.random.default_rng(seed)
     time = np.arange(0, HOPS * 2 * T, 5e-12)
@@ -42,7 +42,7 @@ def record(coefficients=SINC, hold=1 / 3, seed=1, crossed_error=0.0):
             start = starts[index]
             select[(time >= start - T / 2) & (time < start + T / 4 + 50e-12)] = VDD
             sign = 1 if index % 2 == 0 else -1
-            held[time >= start] = sign * samples[index] * (1 + 0.1 * crossed_error)
+            held[time >= start] = sign * samples[index]
         vectors[f"sel{cell}"] = select
         vectors[f"cell{cell}_p"], vectors[f"cell{cell}_n"] = held / 2, -held / 2
     return time, vectors
