@@ -3,6 +3,7 @@ rio-sinc lnta two-tone intermodulation with the input match
 .include spice/bias.spice
 .include spice/lnta.spice
 .include benches/rf_match.inc
+.include benches/sampler_lti.inc
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -11,13 +12,8 @@ xbias vdd 0 vgn vcasn vbp vcm vbl cm_ctrl cm_sense bias
 xlnta vdd 0 rf_p rf_n deg_p deg_n out_p out_n vgn vcasn vbl cm_ctrl cm_sense lnta
 xmatch src_p src_n rf_p rf_n deg_p deg_n 0 rf_match
 
-* next stage, cdec into the dec node of each side
-xcdec_p out_p dec_p cap_cmim w=36.5u l=36.5u
-xcdec_n out_n dec_n cap_cmim w=36.5u l=36.5u
-xcdec_gnd_p dec_p 0 cap_cmim w=44.7u l=44.7u
-xcdec_gnd_n dec_n 0 cap_cmim w=44.7u l=44.7u
-xrdec_p dec_p vcm 0 rppd w=0.5u l=390u
-xrdec_n dec_n vcm 0 rppd w=0.5u l=390u
+* next stage, the sampler's in-band equivalent
+xload out_p out_n vcm 0 sampler_lti
 
 * two tones at Fc + 3.39 MHz and Fc + 6.78 MHz, -30 dBm available each from 50 ohm
 * 20 mV emf amplitude per tone, split over the two 25 ohm halves

@@ -3,6 +3,7 @@ rio-sinc bias start-up from a supply ramp
 .include spice/bias.spice
 .include spice/lnta.spice
 .include benches/rf_match.inc
+.include benches/sampler_lti.inc
 
 * supply ramps from 0 to vdd in 1 us, the op before the transient sees the dc value
 vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -15,13 +16,8 @@ xmatch src_p src_n rf_p rf_n deg_p deg_n 0 rf_match
 rsource_p src_p 0 25
 rsource_n src_n 0 25
 
-* next stage, cdec into the dec node of each side
-xcdec_p out_p dec_p cap_cmim w=36.5u l=36.5u
-xcdec_n out_n dec_n cap_cmim w=36.5u l=36.5u
-xcdec_gnd_p dec_p 0 cap_cmim w=44.7u l=44.7u
-xcdec_gnd_n dec_n 0 cap_cmim w=44.7u l=44.7u
-xrdec_p dec_p vcm 0 rppd w=0.5u l=390u
-xrdec_n dec_n vcm 0 rppd w=0.5u l=390u
+* next stage, the sampler's in-band equivalent
+xload out_p out_n vcm 0 sampler_lti
 
 * copy of the reference current through a vbp mirror, 50 uA nominal
 xmirror mirror_drain vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4

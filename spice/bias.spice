@@ -4,14 +4,26 @@
 
 * beta multiplier
 * mn_ref sets the reference length and current density that the lnta input pair copies
-Xmn_ref nref nref vss vss sg13_lv_nmos w=16u l=1u ng=2
-* four times the width of mn_ref, so gm of mn_ref follows 1/R of rdeg
-Xmn_wide nmir nref nsrc vss sg13_lv_nmos w=64u l=1u ng=8
-* rppd degeneration, about 2.4 kohm for 25 uA
-Xrdeg nsrc vss vss rppd w=2u l=22u
-* pmos mirror at the vbp density (12.5 uA/um)
-Xmp_ref nref nmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-Xmp_mir nmir nmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+Xmn_ref dref nref vss vss sg13_lv_nmos w=16u l=1u ng=2
+* every nmos mirror drain sits under a vcasn cascode at about 0.2 V, where the lnta input
+* pair's drains sit, so channel-length modulation and dibl drop out of the ratios
+Xmn_ref_cas nref vcasn dref vss sg13_lv_nmos w=4u l=0.5u ng=1
+* twice the width of mn_ref, so gm of mn_ref follows 1/R of rdeg
+* a ratio of two keeps gm R within 1.5 dB between weak and strong inversion, where four would move 2.8 dB
+* its bulk sits on its source in an isolated p-well, so gm R carries no body effect
+Xmn_wide dwide nref nsrc nsrc sg13_lv_nmos w=64u l=1u ng=8
+Xmn_wide_cas nmir vcasn dwide vss sg13_lv_nmos w=4u l=0.5u ng=1
+* one unit of the lnta load resistor, so RL/rdeg holds with the end resistance and tc
+Xrdeg nsrc ndeg vss rppd w=2u l=11u
+Xrdeg2 ndeg vss vss rppd w=2u l=11u
+* pmos mirror, cascoded so the two sides see the same drain voltage
+Xmp_ref pref nmir vdd vdd sg13_lv_pmos w=16u l=1u ng=1
+Xmp_mir pmir nmir vdd vdd sg13_lv_pmos w=16u l=1u ng=1
+Xmp_ref_cas nref vpc pref vdd sg13_lv_pmos w=16u l=1u ng=2
+Xmp_mir_cas nmir vpc pmir vdd sg13_lv_pmos w=16u l=1u ng=2
+* cascode gate, a diode at six times the mirror density
+Xmp_pc vpc vpc vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1
+Xmn_pc vpc nref vss vss sg13_lv_nmos w=16u l=1u ng=2
 
 * start-up
 * ns idles low once mn_sense carries the reference current, so mn_kick is off in operation
@@ -20,25 +32,32 @@ Xmn_sense ns nref vss vss sg13_lv_nmos w=4u l=1u ng=1
 Xmn_kick nmir ns vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * gate bias of the lnta input pair
-* same density as mn_ref, 25 uA
-Xmp_gn vgn nmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-Xmn_gn vgn vgn vss vss sg13_lv_nmos w=16u l=1u ng=2
+* same density as mn_ref
+Xmp_gn pgn nmir vdd vdd sg13_lv_pmos w=16u l=1u ng=1
+Xmp_gn_cas vgn vpc pgn vdd sg13_lv_pmos w=16u l=1u ng=2
+Xmn_gn dgn vgn vss vss sg13_lv_nmos w=16u l=1u ng=2
+Xmn_gn_cas vgn vcasn dgn vss sg13_lv_nmos w=4u l=0.5u ng=1
 Xc_gn vgn vss cap_cmim w=20u l=20u
 
 * cascode gate
-* narrow diode, so vcasn sits about 0.25 V above the input gates
-Xmp_cas vcasn nmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-Xmn_cas vcasn vcasn vss vss sg13_lv_nmos w=0.5u l=1u ng=1
+* a diode at the cascodes' density and length over one rppd shift, so the input pair's
+* drains sit about 0.2 V up, which tracks the pair's own saturation voltage
+Xmp_cas vcasn nmir vdd vdd sg13_lv_pmos w=16u l=1u ng=1
+Xmn_cas vcasn vcasn ncas vss sg13_lv_nmos w=4u l=0.5u ng=1
+Xr_cas ncas vss vss rppd w=0.5u l=15u
 Xc_cas vcasn vss cap_cmim w=20u l=20u
 
 * pmos reference for the output buffers, 50 uA
-Xmn_bp vbp nref vss vss sg13_lv_nmos w=32u l=1u ng=4
+Xmn_bp dbp nref vss vss sg13_lv_nmos w=32u l=1u ng=4
+Xmn_bp_cas vbp vcasn dbp vss sg13_lv_nmos w=8u l=0.5u ng=1
 * wide for a low overdrive, so the buffers' current sources stay saturated at 1.08 V
 Xmp_bp vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
 
-* lnta load reference, 50 uA at the vbp overdrive and the lnta load length
-Xmn_bl vbl nref vss vss sg13_lv_nmos w=32u l=1u ng=4
-Xmp_bl vbl vbl vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+* lnta load reference, 1.875 times the reference current at the lnta load length
+Xmn_bl dbl nref vss vss sg13_lv_nmos w=30u l=1u ng=4
+Xmn_bl_cas vbl vcasn dbl vss sg13_lv_nmos w=8u l=0.5u ng=1
+Xmp_bl vbl vbl vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+Xc_bl vbl vdd cap_cmim w=20u l=20u
 
 * vcm divider, vdd/4
 * three equal units over one, so the ratio holds over the resistor corners
@@ -56,7 +75,8 @@ Xc_cm6 vcm vss cap_cmim w=41u l=41u
 Xc_cm7 vcm vss cap_cmim w=41u l=41u
 Xc_cm8 vcm vss cap_cmim w=41u l=41u
 
-* lnta cmfb reference, 5/8 vdd, so the lnta output cm settles at vdd/2
+* lnta cmfb reference, 5/8 vdd
+* the lnta shifts its centre tap a quarter of the way to vdd, so the output cm settles at vdd/2
 Xr_ref1 vdd ref1 vss rppd w=0.5u l=39u
 Xr_ref2 ref1 ref2 vss rppd w=0.5u l=39u
 Xr_ref3 ref2 cmref vss rppd w=0.5u l=39u
@@ -68,11 +88,11 @@ Xr_ref8 ref7 vss vss rppd w=0.5u l=39u
 
 * lnta cmfb amplifier
 * the diode sits on the reference side, so a rising output cm lowers the load current
-Xmn_cm_sense cm_dump cm_sense cm_tail vss sg13_lv_nmos w=6u l=0.5u ng=1
-Xmn_cm_ref cm_ctrl cmref cm_tail vss sg13_lv_nmos w=6u l=0.5u ng=1
-Xmp_cm_dump cm_dump cm_dump vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-Xmp_cm_diode cm_ctrl cm_ctrl vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-* three times mn_ref, about 80 uA, so four times half the tail matches the trim current
+Xmn_cm_sense cm_dump cm_sense cm_tail vss sg13_lv_nmos w=24u l=0.5u ng=4
+Xmn_cm_ref cm_ctrl cmref cm_tail vss sg13_lv_nmos w=24u l=0.5u ng=4
+Xmp_cm_dump cm_dump cm_dump vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+Xmp_cm_diode cm_ctrl cm_ctrl vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+* three times mn_ref, so six times half the tail gives the trim current at balance
 Xmn_cm_tail cm_tail nref vss vss sg13_lv_nmos w=48u l=1u ng=4
 
 .ends bias

@@ -3,7 +3,7 @@
 .subckt lnta vdd vss rf_p rf_n deg_p deg_n out_p out_n vgn vcasn vbl cm_ctrl cm_sense
 
 * input pair
-* 22 times mn_ref of the bias at its length, so 0.57 mA per side and gm follows 1/R
+* 22 times mn_ref of the bias at its length, so 0.55 mA per side and gm follows 1/R
 * the large gate area sets Cgs near 2 pF, for an input network Q near 4
 Xm_in_p drain_p rf_p deg_p vss sg13_lv_nmos w=352u l=1u ng=32
 Xm_in_n drain_n rf_n deg_n vss sg13_lv_nmos w=352u l=1u ng=32
@@ -14,30 +14,35 @@ Xr_gate_p vgn rf_p vss rppd w=0.5u l=98u
 Xr_gate_n vgn rf_n vss rppd w=0.5u l=98u
 
 * cascodes
-* same length as the vcasn diode, so their thresholds track
-Xm_cas_p out_p vcasn drain_p vss sg13_lv_nmos w=48u l=0.5u ng=8
-Xm_cas_n out_n vcasn drain_n vss sg13_lv_nmos w=48u l=0.5u ng=8
+* same density and length as the vcasn diode, so their thresholds track
+Xm_cas_p out_p vcasn drain_p vss sg13_lv_nmos w=96u l=0.5u ng=16
+Xm_cas_n out_n vcasn drain_n vss sg13_lv_nmos w=96u l=0.5u ng=16
 
 * fixed loads
-* eight times the vbl diode, 0.4 mA, at high overdrive for low load noise
-* 1 um length doubles the output resistance over the vbp length
-Xm_load_p out_p vbl vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-Xm_load_n out_n vbl vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+* eight times the vbl diode, 15 times the reference current
+* 2 um length, so each side keeps more than 5 RL of output resistance
+Xm_load_p out_p vbl vdd vdd sg13_lv_pmos w=256u l=2u ng=32
+Xm_load_n out_n vbl vdd vdd sg13_lv_pmos w=256u l=2u ng=32
 
 * cmfb-controlled loads
-* four times the cmfb diode in the bias block, about 0.16 mA each
-Xm_trim_p out_p cm_ctrl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
-Xm_trim_n out_n cm_ctrl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+* six times the cmfb diode in the bias block, nine times the reference current at balance
+Xm_trim_p out_p cm_ctrl vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+Xm_trim_n out_n cm_ctrl vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+
+* load resistor RL, centre-tapped
+* each half is one unit of the reference resistor rdeg, near the sampler's 1.3 kohm a side
+Xr_load_p out_p ctap vss rppd w=2u l=11u
+Xr_load_n out_n ctap vss rppd w=2u l=11u
 
 * common-mode sense
-* 40 kohm from each output and 60 kohm up to vdd put cm_sense at 0.75 cm + 0.25 vdd
-* the shift keeps the nmos cmfb pair and its tail saturated at 1.08 V and the slow corner
-Xr_sense_p1 out_p sense_p vss rppd w=0.5u l=39u
-Xr_sense_p2 sense_p cm_sense vss rppd w=0.5u l=39u
-Xr_sense_n1 out_n sense_n vss rppd w=0.5u l=39u
-Xr_sense_n2 sense_n cm_sense vss rppd w=0.5u l=39u
-Xr_sense_u1 vdd sense_u1 vss rppd w=0.5u l=39u
-Xr_sense_u2 sense_u1 sense_u2 vss rppd w=0.5u l=39u
-Xr_sense_u3 sense_u2 cm_sense vss rppd w=0.5u l=39u
+* 10 kohm from the centre tap and 30 kohm from vdd put cm_sense a quarter of the way
+* from the output cm to vdd, so the nmos cmfb pair and its tail stay saturated at 1.08 V
+* low values keep the pole at the pair's gates well above the loop's crossover
+Xr_sense_c ctap cm_sense vss rppd w=0.5u l=19.5u
+* 0.3 pF across the lower leg cancels the pole of the cmfb pair's gate capacitance
+Xc_sense ctap cm_sense cap_cmim w=14u l=14u
+Xr_sense_u1 vdd sense_u1 vss rppd w=0.5u l=19.5u
+Xr_sense_u2 sense_u1 sense_u2 vss rppd w=0.5u l=19.5u
+Xr_sense_u3 sense_u2 cm_sense vss rppd w=0.5u l=19.5u
 
 .ends lnta
