@@ -25,6 +25,11 @@ iprobe 0 sense_bias dc 0 ac 0
 .control
 set num_threads=1
 
+* headroom of the cmfb tail above its saturation voltage
+op
+let tail_margin_v = v(xbias.cm_tail) - @n.xbias.xmn_cm_tail.nsg13_lv_nmos[vdss]
+print tail_margin_v
+
 * voltage injection
 ac dec 20 1e3 1e10
 let vx1 = v(sense_lnta)

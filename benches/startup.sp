@@ -1,12 +1,13 @@
-rio-sinc bias start-up from a supply ramp
+rio-sinc bias start-up from its stuck state
 
 .include spice/bias.spice
 .include spice/lnta.spice
 .include benches/rf_match.inc
 .include benches/sampler_lti.inc
 
-* supply ramps from 0 to vdd in 1 us, the op before the transient sees the dc value
-vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
+* the supply is already up; a ramp can leave the reference in its zero-current state,
+* so the operating point holds it there and the transient starts from it
+vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 xbias vdd 0 vgn vcasn vbp vcm vbl cm_ctrl cm_sense bias
@@ -23,16 +24,17 @@ xload out_p out_n vcm 0 sampler_lti
 xmirror mirror_drain vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
 vmeter mirror_drain 0 0
 
+* reference held off: no current in mn_ref, the pmos mirror gates at the supply
+.ic v(xbias.nref)=0 v(xbias.nmir)={vdd} v(xbias.vpc)={vdd} v(vcasn)=0
+
 .control
 set num_threads=1
-op
-let iref_op = i(vmeter)
-tran 10n 8u uic
+tran 10n 8u
 let iref = i(vmeter)
-let expected = iref * 0 + op1.iref_op
+let start_node = v(xbias.ns)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt iref expected
+wrdata startup.txt iref start_node
 .endc
 
 .end

@@ -30,6 +30,8 @@ Xmn_pc vpc nref vss vss sg13_lv_nmos w=16u l=1u ng=2
 Xmp_pull ns vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1
 Xmn_sense ns nref vss vss sg13_lv_nmos w=4u l=1u ng=1
 Xmn_kick nmir ns vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* the pmos cascodes block the kick until vpc falls, so it is kicked too
+Xmn_kick_pc vpc ns vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * gate bias of the lnta input pair
 * same density as mn_ref
@@ -47,9 +49,9 @@ Xmn_cas vcasn vcasn ncas vss sg13_lv_nmos w=4u l=0.5u ng=1
 Xr_cas ncas vss vss rppd w=0.5u l=15u
 Xc_cas vcasn vss cap_cmim w=20u l=20u
 
-* pmos reference for the output buffers, 50 uA
-Xmn_bp dbp nref vss vss sg13_lv_nmos w=32u l=1u ng=4
-Xmn_bp_cas vbp vcasn dbp vss sg13_lv_nmos w=8u l=0.5u ng=1
+* pmos reference for the output buffers, 1.75 times the reference current, 50 uA at typical
+Xmn_bp dbp nref vss vss sg13_lv_nmos w=28u l=1u ng=4
+Xmn_bp_cas vbp vcasn dbp vss sg13_lv_nmos w=7u l=0.5u ng=1
 * wide for a low overdrive, so the buffers' current sources stay saturated at 1.08 V
 Xmp_bp vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
 

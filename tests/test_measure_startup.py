@@ -9,48 +9,62 @@ from measure import startup
 from measure.wrdata import DataError, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
-TIME = np.linspace(0, 10e-6, 2001)
-EXPECTED = 50e-6
+TIME = np.linspace(0, 8e-6, 1601)
+LOW = 25e-6
+HIGH = 100e-6
+FINAL = 50e-6
 TAU = 0.3e-6
+NODE = np.full(TIME.shape, 0.01)
 
 
-def rising(time=TIME, final=EXPECTED, delay=1e-6):
+def rising(final=FINAL, delay=1e-6, time=TIME):
     return np.where(time > delay, final * (1 - np.exp(-(time - delay) / TAU)), 0.0)
 
 
-def test_exponential_start():
-    figures, started = startup.startup_figures(TIME, rising(), EXPECTED)
+def test_exponential_start_enters_the_window_at_its_low_edge():
+    figures, started = startup.startup_figures(TIME, rising(), NODE, LOW, HIGH)
     assert started
-    assert figures["start_us"] == pytest.approx(1 + 0.3 * np.log(20), abs=2e-3)
-    figures, _ = startup.startup_figures(TIME, rising(), EXPECTED, tolerance=0.01)
-    assert figures["start_us"] == pytest.approx(1 + 0.3 * np.log(100), abs=2e-3)
+    # a 50 uA final crosses 25 uA after tau ln 2, a 99 uA final after tau ln(99/74)
+    assert figures["start_us"] == pytest.approx(1 + 0.3 * np.log(2), abs=2e-3)
+    figures, _ = startup.startup_figures(TIME, rising(final=2 * FINAL - 1e-6), NODE, LOW, HIGH)
+    assert figures["start_us"] == pytest.approx(1 + 0.3 * np.log(99 / 74), abs=2e-3)
+    assert figures["mirror_ua"] == pytest.approx(99, abs=0.01)
+    assert figures["start_node_v"] == pytest.approx(0.01)
 
 
-def test_negative_quantity_and_late_glitch():
-    values = -rising()
-    values[(TIME > 4e-6) & (TIME < 4.2e-6)] = -0.5 * EXPECTED
-    figures, started = startup.startup_figures(TIME, values, -EXPECTED)
+def test_overshoot_counts_from_the_fall_through_the_high_edge():
+    values = rising()
+    values[(TIME > 2e-6) & (TIME < 3e-6)] = 150e-6
+    figures, started = startup.startup_figures(TIME, values, NODE, LOW, HIGH)
     assert started
-    assert figures["start_us"] == pytest.approx(4.2, abs=2e-3)
+    assert figures["start_us"] == pytest.approx(3.0, abs=6e-3)
 
 
-@pytest.mark.parametrize("values, expected, minimum", [
-    (np.zeros_like(TIME), EXPECTED, None),
-    (rising(final=0.8 * EXPECTED), EXPECTED, None),
-    (rising(delay=9.8e-6), EXPECTED, None),
-    (np.full(TIME.shape, 1e-9), 1e-9, 1e-6),
-    (np.zeros_like(TIME), 0.0, None),
+@pytest.mark.parametrize("values", [
+    np.zeros_like(TIME),
+    -rising(),
+    rising(final=0.4 * FINAL),
+    rising(final=3 * FINAL),
+    rising(delay=7.8e-6),
 ])
-def test_reference_that_never_starts_reads_the_record_length(values, expected, minimum):
-    figures, started = startup.startup_figures(TIME, values, expected, minimum=minimum)
+def test_reference_that_never_starts_reads_the_record_length(values):
+    node = np.full(TIME.shape, 1.2)
+    figures, started = startup.startup_figures(TIME, values, node, LOW, HIGH)
     assert not started
-    assert figures["start_us"] == pytest.approx(10.0)
+    assert figures["start_us"] == pytest.approx(8.0)
+    assert figures["start_node_v"] == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("length, ramp_end", [(240, 1e-6), (1100, 1e-6), (1600, 7.8e-6)])
-def test_short_record_raises(length, ramp_end):
+@pytest.mark.parametrize("low, high", [(0, HIGH), (HIGH, LOW), (LOW, LOW)])
+def test_bad_window_raises(low, high):
     with pytest.raises(DataError):
-        startup.startup_figures(TIME[:length], np.zeros(length), EXPECTED, ramp_end=ramp_end)
+        startup.startup_figures(TIME, rising(), NODE, low, high)
+
+
+@pytest.mark.parametrize("length", [2, 500, 700])
+def test_short_record_raises(length):
+    with pytest.raises(DataError):
+        startup.startup_figures(TIME[:length], rising()[:length], NODE[:length], LOW, HIGH)
 
 
 def run_cli(folder, *options):
@@ -59,26 +73,29 @@ def run_cli(folder, *options):
 
 
 def test_startup_cli(tmp_path, capsys):
-    write_table(tmp_path / "startup.txt", "time", TIME, {"iref": rising(), "expected": np.full(TIME.shape, EXPECTED)})
-    result = run_cli(tmp_path)
+    write_table(tmp_path / "startup.txt", "time", TIME, {"iref": rising(), "start_node": NODE})
+    result = run_cli(tmp_path, "--low", "25e-6", "--high", "100e-6")
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "start_us" and float(value) == pytest.approx(1 + 0.3 * np.log(20), abs=2e-3)
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(figures["start_us"]) == pytest.approx(1 + 0.3 * np.log(2), abs=2e-3)
+    assert float(figures["mirror_ua"]) == pytest.approx(50, abs=0.01)
 
     path = str(tmp_path / "startup.txt")
-    assert startup.main([path, "--expected", "25e-6"]) == 0
+    assert startup.main([path, "--low", "60e-6", "--high", "100e-6"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "start_us = 10"
-    assert "did not start" in lines[1] and " = " not in lines[1]
+    assert lines[0] == "start_us = 8"
+    assert "did not start" in lines[-1] and " = " not in lines[-1]
 
 
 def test_startup_bad_inputs_fail(tmp_path, capsys):
+    window = ["--low", "25e-6", "--high", "100e-6"]
     write_table(tmp_path / "plain.txt", "time", TIME, {"iref": rising()})
-    assert startup.main([str(tmp_path / "plain.txt")]) != 0
-    drifting = np.linspace(EXPECTED, 1.1 * EXPECTED, len(TIME))
-    write_table(tmp_path / "drift.txt", "time", TIME, {"iref": rising(), "expected": drifting})
-    assert startup.main([str(tmp_path / "drift.txt")]) != 0
-    write_table(tmp_path / "two.txt", "time", TIME, {"iref": rising(), "vref": rising()})
-    assert startup.main([str(tmp_path / "two.txt"), "--expected", "50e-6"]) != 0
-    assert startup.main([str(tmp_path / "absent.txt"), "--expected", "50e-6"]) != 0
+    assert startup.main([str(tmp_path / "plain.txt"), *window]) != 0
+    write_table(tmp_path / "complex.txt", "time", TIME, {"iref": rising() + 1j * 1e-9, "start_node": NODE})
+    assert startup.main([str(tmp_path / "complex.txt"), *window]) != 0
+    (tmp_path / "garbled.txt").write_text("time iref start_node\n0 1e-6\nx y z\n")
+    assert startup.main([str(tmp_path / "garbled.txt"), *window]) != 0
+    assert startup.main([str(tmp_path / "absent.txt"), *window]) != 0
     assert capsys.readouterr().out == ""
+    with pytest.raises(SystemExit):
+        startup.main([str(tmp_path / "plain.txt")])
