@@ -3,7 +3,7 @@
 .subckt lnta vdd vss rf_p rf_n deg_p deg_n out_p out_n vgn vcasn vbl cm_ctrl cm_sense
 
 * input pair
-* 22 times mn_ref of the bias at its length, so 0.55 mA per side and gm follows 1/R
+* 22 times mn_ref of the bias at its length and drain voltage, so gm follows 1/R (0.6 mA a side at typical)
 * the large gate area sets Cgs near 2 pF, for an input network Q near 4
 Xm_in_p drain_p rf_p deg_p vss sg13_lv_nmos w=352u l=1u ng=32
 Xm_in_n drain_n rf_n deg_n vss sg13_lv_nmos w=352u l=1u ng=32
