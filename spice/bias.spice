@@ -8,12 +8,11 @@ Xmn_ref dref nref vss vss sg13_lv_nmos w=16u l=1u ng=2
 * every nmos mirror drain sits under a vcasn cascode at about 0.2 V, where the lnta input
 * pair's drains sit, so channel-length modulation and dibl drop out of the ratios
 Xmn_ref_cas nref vcasn dref vss sg13_lv_nmos w=4u l=0.5u ng=1
-* twice the width of mn_ref, so gm of mn_ref follows 1/R of rdeg
-* a ratio of two keeps gm R within 1.5 dB between weak and strong inversion, where four would move 2.8 dB
+* four times the width of mn_ref, so gm of mn_ref follows 1/R of rdeg
 * its bulk sits on its source in an isolated p-well, so gm R carries no body effect
 Xmn_wide dwide nref nsrc nsrc sg13_lv_nmos w=64u l=1u ng=8
 Xmn_wide_cas nmir vcasn dwide vss sg13_lv_nmos w=4u l=0.5u ng=1
-* one unit of the lnta load resistor, so RL/rdeg holds with the end resistance and tc
+* two units of the lnta load resistor, so RL/rdeg holds with the end resistance and tc
 Xrdeg nsrc ndeg vss rppd w=2u l=11u
 Xrdeg2 ndeg vss vss rppd w=2u l=11u
 * pmos mirror, cascoded so the two sides see the same drain voltage
@@ -21,7 +20,7 @@ Xmp_ref pref nmir vdd vdd sg13_lv_pmos w=16u l=1u ng=1
 Xmp_mir pmir nmir vdd vdd sg13_lv_pmos w=16u l=1u ng=1
 Xmp_ref_cas nref vpc pref vdd sg13_lv_pmos w=16u l=1u ng=2
 Xmp_mir_cas nmir vpc pmir vdd sg13_lv_pmos w=16u l=1u ng=2
-* cascode gate, a diode at six times the mirror density
+* cascode gate from a narrow diode, low enough to keep mp_ref and mp_mir saturated
 Xmp_pc vpc vpc vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1
 Xmn_pc vpc nref vss vss sg13_lv_nmos w=16u l=1u ng=2
 

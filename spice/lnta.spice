@@ -20,7 +20,7 @@ Xm_cas_n out_n vcasn drain_n vss sg13_lv_nmos w=96u l=0.5u ng=16
 
 * fixed loads
 * eight times the vbl diode, 15 times the reference current
-* 2 um length, so each side keeps more than 5 RL of output resistance
+* wide and 2 um long for output resistance, at least 4.3 RL a side with the cascoded pair
 Xm_load_p out_p vbl vdd vdd sg13_lv_pmos w=256u l=2u ng=32
 Xm_load_n out_n vbl vdd vdd sg13_lv_pmos w=256u l=2u ng=32
 
