@@ -71,7 +71,22 @@ the loads' current, nearly doubles.
 Channel runs
 ------------
 
-CHANNEL_TABLE
+Whole-channel transient runs (``signoff sim signoff/rio_sinc.toml channel``,
+schematic, no mismatch samples) of the present design:
+
+=========== ============ ================ ================
+Corner      gain_db      rejection_db     buffer_margin_v
+=========== ============ ================ ================
+typical     20.22        62.65            0.30
+slow_cold   19.91        54.91            0.20
+slow_hot    18.65        58.91            0.16
+fast_cold   21.14        63.36            0.45
+fast_hot    19.98        70.76            0.39
+=========== ============ ================ ================
+
+The spread is 2.49 dB (fast_cold against slow_hot) against the limit of 4 dB,
+and the lowest gain is 18.65 dB against 14 dB. The terms bench predicted
+1.93 dB. Each run took about 21 minutes of CPU.
 
 Attempts
 --------
