@@ -100,6 +100,12 @@ voltage gain. The noise figure fell by 0.13 dB (4.16 dB at typical, 5.35 dB
 at slow_hot, 5.25 dB at fast_hot) while S11 rose to -12.2 dB at typical and
 -6.3 dB at fast_hot, over the specification's -7 dB.
 
+Attempt 8, not kept. Only the fixed loads were drawn at a higher overdrive
+(128/4 um), leaving the CMFB-controlled loads wide. The noise figure fell by
+0.08 to 0.12 dB (4.17 dB at typical, 5.42 dB at slow_hot, 5.25 dB at
+fast_hot), while Ro fell to 1.8 RL at fast_hot and the output CM sat 67 mV
+low at slow_hot.
+
 Open
 ----
 
