@@ -28,6 +28,9 @@ def test_table_lists_failures_and_rows():
     assert "     - missed" in text
     assert "5.167 dB" in text
     assert "failed to run: settle at slow_cold_low_rc" in text
+    terms = [result("slow_cold_low_rc", 18.25), result("slow_hot_low_rc", 23.5)]
+    text = crossed.render(terms, ["slow_cold_low_rc", "slow_hot_low_rc"], "terms.gain_db")
+    assert "   * - slow_cold_low_rc\n     - 18.25" in text and "     - 23.5\n" in text
 
 
 def test_crossings_file_is_read(tmp_path):
