@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all deps build channel impulse test clean
+.PHONY: all deps build channel impulse skew test clean
 
 all: build
 
@@ -20,6 +20,20 @@ channel: deps build
 # sinc^2 coefficients referred to dec, recorded in doc/impulse_response.rst
 impulse: deps build
 	$(SIGNOFF) sim signoff/rio_sinc.toml impulse --corner typical
+
+# settle-length runs at every corner with lo_qp 100 ps early and late: bank 0 must see
+# its four windows, as with exact LO phases, or the ring has not loaded in step
+SKEW_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+
+skew: deps build
+	@mkdir -p build/skew
+	@rm -f build/skew/*.log
+	@for corner in $(SKEW_CORNERS); do \
+	  $(SIGNOFF) sim signoff/rio_sinc.toml settle --corner $$corner --at lo_qp_skew=-100p,100p \
+	    > build/skew/$$corner.log 2>&1; \
+	  grep '^settle ' build/skew/$$corner.log; \
+	done
+	@test $$(cat build/skew/*.log | grep -c '^settle .*windows=4$$') -eq 10
 
 test: deps build
 	$(PYTHON) -m pytest -q tests

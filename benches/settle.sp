@@ -12,6 +12,8 @@ rio-sinc charge-sharing residue: quiet input, bank 0 of the I path charged to 0.
 
 .param fc=433.92e6
 .param tlo={1/fc}
+* delay of lo_qp alone, for the slot marker's skew runs
+.param lo_qp_skew=0
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -23,7 +25,7 @@ xmatch src_p src_n rf_p rf_n deg_p deg_n 0 rf_match
 
 * quadrature 25% LO through 50 ohm, 30 ps edges
 vlo1 lo1 0 pulse(0 {vdd} 0 30p 30p {tlo/4-30p} {tlo})
-vlo2 lo2 0 pulse(0 {vdd} {tlo/4} 30p 30p {tlo/4-30p} {tlo})
+vlo2 lo2 0 pulse(0 {vdd} {tlo/4+lo_qp_skew} 30p 30p {tlo/4-30p} {tlo})
 vlo3 lo3 0 pulse(0 {vdd} {tlo/2} 30p 30p {tlo/4-30p} {tlo})
 vlo4 lo4 0 pulse(0 {vdd} {3*tlo/4} 30p 30p {tlo/4-30p} {tlo})
 rlo1 lo1 lo_ip 50

@@ -9,9 +9,21 @@ module tb_sequencer;
     // select holds after its token moves on, so the outputs get 13.
     localparam int  LIMIT = 13;
 
-    logic        clk2 = 1'b0;
+    logic [3:0]  lo = '0;               // lo_ip, lo_qp, lo_in, lo_qn
+    logic        clk2;
     logic        lo_half = 1'b0;
     logic        rst_n = 1'b1;
+
+    // LO phase delays in ps, in the order of lo
+    real         skew[4] = '{0.0, 0.0, 0.0, 0.0};
+    realtime     origin;
+
+    // clk2 gate and slot latch of the sampler
+    assign clk2 = lo[0] | lo[2];
+
+    always @(lo[0] or lo[2])
+        if (lo[0])      lo_half = 1'b1;
+        else if (lo[2]) lo_half = 1'b0;
     wire  [20:0] phase_i;
     wire  [20:0] phase_q;
 
@@ -124,17 +136,36 @@ module tb_sequencer;
     int          quarter = -1;
     logic [41:0] previous = '0;
 
-    // stimulus: clk2 high in I windows, lo_half high in I+ and Q+
+    // Quarter q nominally holds LO phase q mod 4 (I+, Q+, I-, Q-), and each
+    // phase is moved by its own skew of up to 100 ps. The sample at 0.625 of a
+    // quarter stays clear of every clk2 edge.
+    task automatic wait_until(realtime instant);
+        if (instant > $realtime)
+            #(instant - $realtime);
+    endtask
+
+    task automatic drive_phase(int index);
+        for (int period = 0; ; period++) begin
+            wait_until(origin + (4 * period + index) * QUARTER + skew[index]);
+            lo[index] = 1'b1;
+            wait_until(origin + (4 * period + index + 1) * QUARTER + skew[index]);
+            lo[index] = 1'b0;
+        end
+    endtask
+
     initial begin
-        realtime start;
-        start = $realtime;
+        origin = $realtime + QUARTER;
+        fork
+            drive_phase(0);
+            drive_phase(1);
+            drive_phase(2);
+            drive_phase(3);
+        join_none
         forever begin
+            wait_until(origin + (quarter + 1) * QUARTER);
             quarter++;
-            clk2 = (quarter % 2 == 0);
-            lo_half = (quarter % 4 < 2);
-            #(start + (quarter + 0.625) * QUARTER - $realtime);
+            wait_until(origin + (quarter + 0.625) * QUARTER);
             sample();
-            #(start + (quarter + 1) * QUARTER - $realtime);
         end
     end
 
@@ -184,19 +215,19 @@ module tb_sequencer;
                 late_clash += clash[i];
 
         if (best < 0) begin
-            $display("%-28s never matches the reference", name);
+            $display("%-56s never matches the reference", name);
             failures++;
         end else begin
             cycles = (recovery + 1) / 2;
-            $display("%-28s recovered in %0d clk2 cycles, slot 0 at I window %0d",
+            $display("%-56s recovered in %0d clk2 cycles, slot 0 at I window %0d",
                      name, cycles, (2 * best) % 12);
             if (cycles > LIMIT) begin
-                $display("%-28s takes longer than %0d clk2 cycles", name, LIMIT);
+                $display("%-56s takes longer than %0d clk2 cycles", name, LIMIT);
                 failures++;
             end
         end
         if (late_clash > 0) begin
-            $display("%-28s has %0d phase clashes on a shared node", name, late_clash);
+            $display("%-56s has %0d phase clashes on a shared node", name, late_clash);
             failures += late_clash;
         end
     endtask
@@ -231,7 +262,7 @@ module tb_sequencer;
                 break;
         end
         if (dut.lead_i[stage] !== 1'b1) begin
-            $display("%-28s finds no I token on stage %0d", name, stage);
+            $display("%-56s finds no I token on stage %0d", name, stage);
             failures++;
             return;
         end
@@ -255,15 +286,12 @@ module tb_sequencer;
 
     // bound on the whole run, so a stuck bench stops with an error
     initial begin
-        #(4000 * 4 * QUARTER);
+        #(40000 * 4 * QUARTER);
         $fatal(1, "bench did not finish");
     end
 
-    initial begin
+    task automatic run_cases(string label);
         string name;
-
-        #100;
-        rst_n = 1'b0;
 
         // reset released at sixteen instants over one LO period
         for (int k = 0; k < 16; k++) begin
@@ -274,22 +302,55 @@ module tb_sequencer;
             rst_n = 1'b1;
             case_start = quarter;
             watching = 1;
-            $sformat(name, "reset release at %0d/16 T", k);
+            $sformat(name, "%s, reset release at %0d/16 T", label, k);
             finish_watch(name, 1);
         end
 
         // tokens lost or added
-        inject("I token lost in I+",          0, 0, 0, 3);
-        inject("I token lost in Q+",          0, 0, 1, 9);
-        inject("I token lost at stage 11",    0, 0, 0, 11);
-        inject("I extra token, in step",      0, 4, 0, 1);
-        inject("I extra token, out of step",  0, 5, 0, 7);
-        inject("I extra token, one behind",   0, 11, 0, 5);
-        inject("I extra token, one ahead",    0, 1, 0, 9);
-        inject("Q token lost",                1, 0, 0, 7);
-        inject("Q extra token, in step",      1, 6, 0, 3);
-        inject("Q extra token, out of step",  1, 3, 0, 11);
-        inject("Q extra token, one behind",   1, 11, 0, 9);
+        inject({label, ", I token lost in I+"},         0, 0, 0, 3);
+        inject({label, ", I token lost in Q+"},         0, 0, 1, 9);
+        inject({label, ", I token lost at stage 11"},   0, 0, 0, 11);
+        inject({label, ", I extra token, in step"},     0, 4, 0, 1);
+        inject({label, ", I extra token, out of step"}, 0, 5, 0, 7);
+        inject({label, ", I extra token, one behind"},  0, 11, 0, 5);
+        inject({label, ", I extra token, one ahead"},   0, 1, 0, 9);
+        inject({label, ", Q token lost"},               1, 0, 0, 7);
+        inject({label, ", Q extra token, in step"},     1, 6, 0, 3);
+        inject({label, ", Q extra token, out of step"}, 1, 3, 0, 11);
+        inject({label, ", Q extra token, one behind"},  1, 11, 0, 9);
+    endtask
+
+    // skew sets: each phase 100 ps early and late alone, then two mixed
+    real skew_sets[11][4] = '{
+        '{0.0, 0.0, 0.0, 0.0},
+        '{0.0, 100.0, 0.0, 0.0},
+        '{0.0, -100.0, 0.0, 0.0},
+        '{100.0, 0.0, 0.0, 0.0},
+        '{-100.0, 0.0, 0.0, 0.0},
+        '{0.0, 0.0, 100.0, 0.0},
+        '{0.0, 0.0, -100.0, 0.0},
+        '{0.0, 0.0, 0.0, 100.0},
+        '{0.0, 0.0, 0.0, -100.0},
+        '{100.0, -100.0, -100.0, 100.0},
+        '{-100.0, 100.0, 100.0, -100.0}
+    };
+
+    initial begin
+        string label;
+
+        #100;
+        rst_n = 1'b0;
+
+        foreach (skew_sets[set]) begin
+            // new delays take effect a few quarters on, with the LO running
+            go_to(0, 0.5);
+            for (int p = 0; p < 4; p++)
+                skew[p] = skew_sets[set][p];
+            repeat (8) @(quarter);
+            $sformat(label, "skew %0.0f/%0.0f/%0.0f/%0.0f ps",
+                     skew[0], skew[1], skew[2], skew[3]);
+            run_cases(label);
+        end
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -1,4 +1,4 @@
-* sampler: LO drivers, Cdec, I and Q sampling pairs, rotated history capacitors, clk2 and lo_half gates
+* sampler: LO drivers, Cdec, I and Q sampling pairs, rotated history capacitors, clk2 gate and slot latch
 
 .subckt lo_driver vdd vss in inb out
 * first stage: small load on the 50 ohm LO line
@@ -57,22 +57,29 @@ cwdn decn vss 30f
 xpi vss g_ip g_in decp decn hip hin i0p i0n i1p i1n sample_path
 xpq vss g_qp g_qn decp decn hqp hqn q0p q0n q1p q1n sample_path
 
-* clk2 = lo_ip or lo_in, lo_half = lo_ip or lo_qp
+* clk2 = lo_ip or lo_in
 xna1 clk2_b ip_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xna2 clk2_b in_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xna3 clk2_b ip_b na_m vss sg13_lv_nmos w=2u l=0.13u ng=1
 xna4 na_m in_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xnb1 half_b ip_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnb2 half_b qp_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnb3 half_b ip_b nb_m vss sg13_lv_nmos w=2u l=0.13u ng=1
-xnb4 nb_m qp_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * the nand gives the or of the phases; two inverters buffer it for the sequencer's clock tree
 xc1n c1 clk2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc1p c1 clk2_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xc2n clk2 c1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xc2p clk2 c1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xh1n h1 half_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xh1p h1 half_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* slot marker: nand latch set by lo_ip and cleared by lo_in, so it changes only on rising clk2 edges
+* and holds still for half a window either side of the falling edge that samples it, whatever lo_qp does
+xsa1 half ip_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsa2 half half_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsa3 half ip_b sa_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsa4 sa_m half_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb1 half_b in_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsb2 half_b half vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsb3 half_b in_b sb_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb4 sb_m half vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xh1n h1 half vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xh1p h1 half vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xh2n lo_half h1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xh2p lo_half h1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 .ends sampler
