@@ -22,17 +22,19 @@ impulse: deps build
 	$(SIGNOFF) sim signoff/rio_sinc.toml impulse --corner typical
 
 # settle-length runs at every corner with lo_qp 100 ps early and late: bank 0 must see
-# its four windows, as with exact LO phases, or the ring has not loaded in step
+# its four windows, as with exact LO phases, or the ring has not loaded in step.
+# One --at value a call, because signoff runs a call's values side by side.
 SKEW_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+SKEW_DELAYS := -100p 100p
 
 skew: deps build
 	@mkdir -p build/skew
 	@rm -f build/skew/*.log
-	@for corner in $(SKEW_CORNERS); do \
-	  $(SIGNOFF) sim signoff/rio_sinc.toml settle --corner $$corner --at lo_qp_skew=-100p,100p \
-	    > build/skew/$$corner.log 2>&1; \
-	  grep '^settle ' build/skew/$$corner.log; \
-	done
+	@for corner in $(SKEW_CORNERS); do for delay in $(SKEW_DELAYS); do \
+	  $(SIGNOFF) sim signoff/rio_sinc.toml settle --corner $$corner --at lo_qp_skew=$$delay \
+	    > build/skew/$$corner$$delay.log 2>&1; \
+	  grep '^settle ' build/skew/$$corner$$delay.log; \
+	done; done
 	@test $$(cat build/skew/*.log | grep -c '^settle .*windows=4$$') -eq 10
 
 test: deps build

@@ -66,13 +66,19 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 * the bridges' edges are breakpoints already, so the analog default is kept
 .option xtrtol=7
 
+* The LO and phase edges set breakpoints and truncation error sets the step between them, so no
+* step cap: a 10 ps cap doubled the time points. reltol 2e-3 saves a further quarter of the
+* Newton iterations. Against the old settings at typical, gain moved 0.05 dB and rejection 0.6 dB.
+.option reltol=2e-3
+
 .control
 * 150 LO periods less 150 ps: the record ends 150 ps before an I+ window opens, at the end of slot 3 or slot 1 of a hop;
 * both lie after that hop's read, so every sample is a held output
 save v(xdut.filt_ip) v(xdut.filt_in) v(xdut.filt_qp) v(xdut.filt_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vdd)
 save @n.xdut.xbufip.xsrc.nsg13_lv_pmos[vdss] @n.xdut.xbufin.xsrc.nsg13_lv_pmos[vdss]
 save @n.xdut.xbufqp.xsrc.nsg13_lv_pmos[vdss] @n.xdut.xbufqn.xsrc.nsg13_lv_pmos[vdss]
-tran 10p 345.53584n 0 10p
+tran 10p 345.53584n 0 1n
+rusage all
 let m_ip = v(vdd) - v(out_ip) - @n.xdut.xbufip.xsrc.nsg13_lv_pmos[vdss]
 let m_in = v(vdd) - v(out_in) - @n.xdut.xbufin.xsrc.nsg13_lv_pmos[vdss]
 let m_qp = v(vdd) - v(out_qp) - @n.xdut.xbufqp.xsrc.nsg13_lv_pmos[vdss]

@@ -77,11 +77,15 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 * the bridges' edges are breakpoints already, so the analog default is kept
 .option xtrtol=7
 
+* no step cap and reltol 2e-3, as in the channel run
+.option reltol=2e-3
+
 .control
 save v(xdut.xsamp.g_ip) v(xdut.xsamp.g_in) v(xdut.xsamp.decp) v(xdut.xsamp.decn) v(xdut.filt_ip) v(xdut.filt_in)
 save v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(xdut.phi9) v(xdut.phi10) v(xdut.phi11)
 save v(xdut.xsinci.xbank0.xc0.ap) v(xdut.xsinci.xbank0.xc0.an) v(xdut.xsinci.xbank0.xc1.ap) v(xdut.xsinci.xbank0.xc1.an) v(xdut.xsinci.xbank0.xc2.ap) v(xdut.xsinci.xbank0.xc2.an) v(xdut.xsinci.xbank0.xc3.ap) v(xdut.xsinci.xbank0.xc3.an) v(xdut.xsinci.xbank1.xc0.ap) v(xdut.xsinci.xbank1.xc0.an) v(xdut.xsinci.xbank1.xc1.ap) v(xdut.xsinci.xbank1.xc1.an) v(xdut.xsinci.xbank1.xc2.ap) v(xdut.xsinci.xbank1.xc2.an) v(xdut.xsinci.xbank1.xc3.ap) v(xdut.xsinci.xbank1.xc3.an) v(xdut.xsinci.xbank2.xc0.ap) v(xdut.xsinci.xbank2.xc0.an) v(xdut.xsinci.xbank2.xc1.ap) v(xdut.xsinci.xbank2.xc1.an) v(xdut.xsinci.xbank2.xc2.ap) v(xdut.xsinci.xbank2.xc2.an) v(xdut.xsinci.xbank2.xc3.ap) v(xdut.xsinci.xbank2.xc3.an)
-tran 10p 240n 0 10p
+tran 10p 240n 0 1n
+rusage all
 let lo_pos = v(xdut.xsamp.g_ip)
 let lo_neg = v(xdut.xsamp.g_in)
 let dec_p = v(xdut.xsamp.decp)

@@ -39,8 +39,8 @@ rlo2 lo2 lo_qp 50
 rlo3 lo3 lo_in 50
 rlo4 lo4 lo_qn 50
 
-* reset released at 5 ns, away from any clk2 edge
-vrst rst 0 pwl(0 0 5.3n 0 5.33n {vdd})
+* reset released early, away from any clk2 edge, so the rings run well before the window opens
+vrst rst 0 pwl(0 0 1.9n 0 1.93n {vdd})
 rrst rst rst_n 50
 
 xseq vdd 0 clk2 rst_n lo_half
@@ -62,37 +62,53 @@ xadc2 out_in 0 cap_cmim w=14.1u l=14.1u
 xadc3 out_qp 0 cap_cmim w=14.1u l=14.1u
 xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 
-* ngspice cuts trtol to 1 wherever XSPICE devices are present, which doubles the time points;
-* the bridges' edges are breakpoints already, so the analog default is kept
+* The LO and phase edges set breakpoints, and truncation error sets the step between them, so
+* no maximum step is given. reltol 2e-3 as in the channel run.
+.option reltol=2e-3
 .option xtrtol=7
 
 .control
-save i(vsupply) v(supply) v(xdut.phi0) v(xdut.phq0) v(xdut.phi1) v(xdut.phq1) v(xdut.phi2) v(xdut.phq2) v(xdut.phi3) v(xdut.phq3) v(xdut.phi4) v(xdut.phq4) v(xdut.phi5) v(xdut.phq5) v(xdut.phi6) v(xdut.phq6) v(xdut.phi7) v(xdut.phq7) v(xdut.phi8) v(xdut.phq8) v(xdut.phi9) v(xdut.phq9) v(xdut.phi10) v(xdut.phq10) v(xdut.phi11) v(xdut.phq11)
-tran 10p 70n 0 10p
-meas tran supply_a avg i(vsupply) from=10n to=70n
-meas tran supply_v avg v(supply) from=10n to=70n
-let supply_mw = -1000 * supply_a * supply_v
+save i(vsupply) v(supply)
+save v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(xdut.phi9) v(xdut.phi10) v(xdut.phi11) v(xdut.phi12) v(xdut.phi13) v(xdut.phi14) v(xdut.phi15) v(xdut.phi16) v(xdut.phi17) v(xdut.phi18) v(xdut.phi19) v(xdut.phi20)
+save v(xdut.phq0) v(xdut.phq1) v(xdut.phq2) v(xdut.phq3) v(xdut.phq4) v(xdut.phq5) v(xdut.phq6) v(xdut.phq7) v(xdut.phq8) v(xdut.phq9) v(xdut.phq10) v(xdut.phq11) v(xdut.phq12) v(xdut.phq13) v(xdut.phq14) v(xdut.phq15) v(xdut.phq16) v(xdut.phq17) v(xdut.phq18) v(xdut.phq19) v(xdut.phq20)
+tran 10p 36n 0 1n
+rusage all
+
+* two bank cycles (27.66 ns) with the rings running
+let t_open = 8n
+let t_close = 35.6619n
+let p_supply = -i(vsupply) * v(supply)
+meas tran supply_w avg p_supply from=8n to=35.6619n
+let supply_mw = 1000 * supply_w
 echo "supply_mw = $&supply_mw"
-* selects that share a node; a switch starts to conduct near 0.45 V with its source at vcm
+
+* Each phase must rise exactly twice in the window, once a bank cycle. A switch starts to
+* conduct near 0.45 V with its source at vcm.
+let inside = (time ge t_open) and (time lt t_close)
+let last = length(time) - 1
+let before = last - 1
+let count_error = 0
+foreach phase phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 phi8 phi9 phi10 phi11 phi12 phi13 phi14 phi15 phi16 phi17 phi18 phi19 phi20 phq0 phq1 phq2 phq3 phq4 phq5 phq6 phq7 phq8 phq9 phq10 phq11 phq12 phq13 phq14 phq15 phq16 phq17 phq18 phq19 phq20
+  let on = v(xdut.$phase) gt 0.45
+  let rises = (on[1,$&last] gt on[0,$&before]) and inside[1,$&last]
+  let pulses = floor(mean(rises) * length(rises) + 0.5)
+  let count_error = count_error + abs(pulses - 2)
+end
+let select_count_error = count_error
+echo "select_count_error = $&select_count_error"
+
+* overlaps: each time two selects of one sampling node start to conduct together
 let on_i0 = (v(xdut.phi0) gt 0.45) + (v(xdut.phi2) gt 0.45) + (v(xdut.phi4) gt 0.45) + (v(xdut.phi6) gt 0.45) + (v(xdut.phi8) gt 0.45) + (v(xdut.phi10) gt 0.45)
 let on_i1 = (v(xdut.phi1) gt 0.45) + (v(xdut.phi3) gt 0.45) + (v(xdut.phi5) gt 0.45) + (v(xdut.phi7) gt 0.45) + (v(xdut.phi9) gt 0.45) + (v(xdut.phi11) gt 0.45)
 let on_q0 = (v(xdut.phq0) gt 0.45) + (v(xdut.phq2) gt 0.45) + (v(xdut.phq4) gt 0.45) + (v(xdut.phq6) gt 0.45) + (v(xdut.phq8) gt 0.45) + (v(xdut.phq10) gt 0.45)
 let on_q1 = (v(xdut.phq1) gt 0.45) + (v(xdut.phq3) gt 0.45) + (v(xdut.phq5) gt 0.45) + (v(xdut.phq7) gt 0.45) + (v(xdut.phq9) gt 0.45) + (v(xdut.phq11) gt 0.45)
-meas tran most_i0 max on_i0 from=10n to=70n
-meas tran most_i1 max on_i1 from=10n to=70n
-meas tran most_q0 max on_q0 from=10n to=70n
-meas tran most_q1 max on_q1 from=10n to=70n
-let most = most_i0
-if most_i1 > most
-  let most = most_i1
+let overlaps = 0
+foreach node on_i0 on_i1 on_q0 on_q1
+  let clash = $node gt 1
+  let starts = (clash[1,$&last] gt clash[0,$&before]) and inside[1,$&last]
+  let overlaps = overlaps + floor(mean(starts) * length(starts) + 0.5)
 end
-if most_q0 > most
-  let most = most_q0
-end
-if most_q1 > most
-  let most = most_q1
-end
-let select_overlap = most - 1
+let select_overlap = overlaps
 echo "select_overlap = $&select_overlap"
 .endc
 

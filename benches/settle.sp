@@ -79,6 +79,7 @@ save v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
 save v(xdut.xsinci.xbank0.xc0.ap) v(xdut.xsinci.xbank0.xc0.an) v(xdut.xsinci.xbank0.xc1.ap) v(xdut.xsinci.xbank0.xc1.an)
 save v(xdut.xsinci.xbank0.xc2.ap) v(xdut.xsinci.xbank0.xc2.an) v(xdut.xsinci.xbank0.xc3.ap) v(xdut.xsinci.xbank0.xc3.an)
 tran 5p 12n 0 5p
+rusage all
 let lo_pos = v(xdut.xsamp.g_ip)
 let lo_neg = v(xdut.xsamp.g_in)
 let hist_p = v(xdut.xsamp.hip)

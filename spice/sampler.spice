@@ -69,7 +69,7 @@ xc2n clk2 c1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xc2p clk2 c1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 
 * slot marker: nand latch set by lo_ip and cleared by lo_in, so it changes only on rising clk2 edges
-* and holds still for half a window either side of the falling edge that samples it, whatever lo_qp does
+* and holds still for a whole window either side of the falling edge that samples it, whatever lo_qp does
 xsa1 half ip_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsa2 half half_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsa3 half ip_b sa_m vss sg13_lv_nmos w=2u l=0.13u ng=1
