@@ -1,40 +1,297 @@
 Run time
 ========
 
-The whole-channel transient holds about 540 PSP transistors and 230 MIM
-instances with the sequencer in d_cosim, over 345.5 ns at a maximum step of
-10 ps. The first sign-off run of ``.ci/run`` on an 8-core machine took these wall
-times for each ngspice run, every one on one thread
-with eight or nine runs side by side:
+The whole-channel transient holds about 560 PSP transistors and 230 MIM
+instances, with the sequencer RTL in d_cosim, over 345.5 ns: 50 ns of
+settling and a record of 64 output samples. Every ngspice run is on one
+thread. CPU times below are user time of the run from ``/usr/bin/time``
+(``signoff sim``) or of ngspice alone, with six to nine simulations sharing
+the 8-core machine.
+
+Profile of the channel run
+--------------------------
+
+ngspice's ``rusage all`` after the transient of the channel run at typical
+(schematic, run of ``signoff sim ... channel --corner typical`` with the
+deck's old settings: gear, reltol 1e-3, ``tran 10p 345.5n 0 10p``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Accepted time points
+     - 42,512
+   * - Rejected time points
+     - 2,098
+   * - Newton iterations
+     - 152,716
+   * - Device evaluation (matrix load)
+     - 1,213 s
+   * - Matrix factor and solve
+     - 81 s and 19 s
+   * - Truncation error
+     - 35 s
+   * - Whole transient
+     - 1,388 s
+
+Nearly all of the time is device evaluation, about 8 ms for each Newton
+iteration. The cuts therefore have to remove time points or iterations.
+
+Shorter runs of the same deck (60 ns, typical, ngspice alone) showed where
+they come from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Accepted
+     - Rejected
+     - Iterations
+     - CPU (s)
+   * - gear, 10 ps cap, sequencer in d_cosim (old)
+     - 7,325
+     - 362
+     - 26,157
+     - 231
+   * - gear, 10 ps cap, phases from PWL sources
+     - 7,326
+     - 271
+     - 25,088
+     - 212
+   * - gear, 20 ps cap
+     - 5,288
+     - 943
+     - 22,448
+     - 186
+   * - gear, 50 ps cap
+     - 4,598
+     - 1,273
+     - 21,764
+     - 189
+   * - gear, no cap
+     - 4,536
+     - 1,291
+     - 21,633
+     - 177
+   * - gear, no cap, reltol 2e-3
+     - 3,694
+     - 628
+     - 16,657
+     - 139
+   * - trap, no cap
+     - 3,535
+     - 697
+     - 16,728
+     - 138
+   * - trap, no cap, abstol 1e-10
+     - 3,535
+     - 697
+     - 16,537
+     - 132
+
+The findings are these.
+
+- The 10 ps step cap does much more than the breakpoints. The LO pulses and
+  the bridge outputs set about seven breakpoints a nanosecond, and with the
+  cap removed the truncation error sets the step between them. The cap
+  forced 60% more accepted time points. Without it the number of points
+  hardly depends on the cap from 50 ps up, but more steps are rejected.
+- The d_cosim bridge costs about 8% of the run. The same deck with the 42
+  phases replayed from PWL sources of the same waveforms (profiling only)
+  took the same time points and 4% fewer iterations, and its filter outputs
+  matched the bridge run within 10 uV.
+- Settling cannot be cut. The figures of the old run taken from records that
+  start earlier hold from 45.9 ns on (gain within 0.001 dB, rejection within
+  0.1 dB), lose 0.6 dB of rejection at 41.3 ns and 3.7 dB at 36.7 ns. Only
+  two output samples, 9.2 ns, would be saved.
+- ``save`` already keeps only the filter outputs, the buffer outputs and four
+  device parameters, and ``xtrtol=7`` stays, so the transient tolerance is the
+  analog default despite the XSPICE devices.
+- abstol does not change the iterations. reltol sets both the truncation
+  error and the Newton tolerance, and from 1e-3 to 2e-3 it removes about a
+  quarter of the iterations.
+
+Accuracy of the cuts
+--------------------
+
+Each candidate ran over the whole record on the same circuit as the old run
+(its deck with the options changed, schematic, typical), and
+``measure.channel`` read its output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Gain (dB)
+     - Rejection (dB)
+     - I/Q gain error (dB)
+     - Sideband (dB)
+     - Iterations
+     - CPU (min)
+   * - gear, 10 ps cap, reltol 1e-3 (old)
+     - 24.502
+     - 63.69
+     - 0.005
+     - 47.84
+     - 152,716
+     - 21.1
+   * - gear, no cap, reltol 1e-3
+     - 24.462
+     - 60.80
+     - 0.009
+     - 47.37
+     - 128,528
+     - 17.1
+   * - gear, no cap, reltol 2e-3 (new)
+     - 24.450
+     - 64.30
+     - 0.019
+     - 51.03
+     - 99,492
+     - 13.2
+   * - trap, no cap, reltol 1e-3
+     - 24.515
+     - 60.18
+     - 0.004
+     - 47.70
+     - 99,781
+     - 13.5
+   * - trap, no cap, reltol 2e-3
+     - 24.454
+     - 62.28
+     - 0.029
+     - 52.12
+     - 82,364
+     - 11.1
+
+The new settings move the gain by -0.052 dB and the rejection by +0.61 dB
+against the old ones. The rejection of every setting scatters by about
+3 dB, because the alias tone sits near 64 dB below the wanted tone, at 65 to
+100 uV, and the difference between two settings in the alias bin is 8 to
+45 uV of numerical error. The old settings are no reference in this
+respect, and at a tighter reltol the run would take far longer. The I/Q gain
+error and the sideband ratio also move with the settings, by 0.014 dB and
+3.2 dB, far inside their rows (1 dB and 20 dB). Trapezoidal integration was
+not taken, since it lost up to 3.5 dB of rejection at the same cost.
+
+The impulse run takes the same cuts. On the same circuit (typical, the
+sampler with the slot latch) the eight fitted taps moved by at most 0.06 of
+their 16 units, the hold factor from 0.360 to 0.361 and the fit residue from
+0.10% to 0.12%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - c0
+     - c1
+     - c2
+     - c3
+     - c4
+     - c5
+     - c6
+     - c7
+   * - old
+     - +1.064
+     - -1.970
+     - +2.950
+     - -3.955
+     - +2.886
+     - -2.144
+     - +0.889
+     - -0.143
+   * - new
+     - +1.045
+     - -2.012
+     - +2.888
+     - -4.003
+     - +2.846
+     - -2.172
+     - +0.855
+     - -0.179
+
+The settle run keeps its 5 ps cap and reltol 1e-4, because its figure is a
+residue of 1% of a step read at the end of each window, and it takes only
+about two minutes.
+
+Power run
+---------
+
+The power run simulates the whole channel with the synthesised sequencer on
+the kit's standard-cell transistors. Reset is released at 1.9 ns, the rings run
+from about 6.5 ns (four clk2 cycles later, as in the logic bench), and the
+supply power is averaged over two bank cycles (27.66 ns) from 8 ns, so the
+run stops at 36 ns instead of 70 ns. It
+takes the channel run's settings.
+
+The same window checks the sequencer. Each of the 42 phases must rise through
+0.45 V, where a select starts to conduct, exactly twice, once a bank cycle.
+``power.select_count_error`` sums the missing and extra pulses over all
+phases, so a phase stuck low or high reads 2 or more. ``power.select_overlap``
+counts the times at which two selects of one sampling node start to conduct
+together. Both are project rows with a maximum of 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, typical)
+     - Value
+   * - power.supply_mw
+     - 6.22
+   * - power.select_count_error
+     - 0
+   * - power.select_overlap
+     - 0
+
+The old 70 ns run gave 6.13 mW over 10 to 70 ns, and the new run before the
+balancing gates on the Q drivers 6.17 mW. A copy of the run with the
+sequencer's phase_i5 output left open and the driver's input tied low gave a
+count error of 2 and still no overlap, and its supply power, 6.15 mW, would
+have passed the power row.
+
+CPU time of each run
+--------------------
+
+All runs are schematic. The sampler in the last two channel rows carries the
+slot latch and its balancing gates, and the sequencer inputs their pin load.
+The two corners of that run shared one ``signoff sim`` call, so their CPU
+times are its user time split in the ratio of ngspice's analysis times.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Minutes
-   * - channel, typical
-     - 21.4
-   * - channel, slow_cold
-     - 20.7
-   * - channel, slow_hot
-     - 20.5
-   * - channel, fast_cold
-     - 22.3
-   * - channel, fast_hot
-     - 21.7
-   * - channel, four mismatch samples at typical
-     - 19.9 to 21.6
-   * - power, 70 ns with the synthesised sequencer on standard cells
-     - 20.5
-   * - settle, slow_cold
-     - 1.2
+     - Settings
+     - CPU (min)
+   * - channel, typical, old deck
+     - gear, 10 ps cap, reltol 1e-3
+     - 21.1
+   * - channel, typical, new deck, latch without balancing gates
+     - gear, no cap, reltol 2e-3
+     - 14.3
+   * - channel, typical, new deck
+     - gear, no cap, reltol 2e-3
+     - 13.9
+   * - channel, slow_cold, new deck
+     - gear, no cap, reltol 2e-3
+     - 12.6
+   * - power, typical, 36 ns
+     - gear, no cap, reltol 2e-3
+     - 6.6
+   * - impulse, typical, 240 ns
+     - gear, no cap, reltol 2e-3
+     - 9.8
+   * - impulse, typical, 240 ns
+     - gear, 10 ps cap, reltol 1e-3
+     - 13.8
+   * - settle, typical, lo_qp 100 ps late
+     - gear, 5 ps cap, reltol 1e-4
+     - 2.3
 
-The spec check took 42 minutes and the whole of ``.ci/run`` 42.5 minutes. A
-second run of ``.ci/run``, with two more channel simulations beside it on the
-same machine, took 22.8 to 26.1 minutes a channel run and 47.3 minutes in all.
-Both miss the plan, which allowed 8 minutes for a channel run and 30 minutes
-for the sign-off. Nearly all of a channel run is device evaluation: about
-7 ms for each Newton iteration, three iterations for each of about 45,000 time
-points that the LO and phase edges force. ngspice cuts the transient
-tolerance to 1 wherever XSPICE devices are present, which nearly doubled the
-time points; the decks set ``xtrtol=7`` to keep the analog default.
+The channel run misses its budget of 10 minutes by about four, before the
+drawn bank adds its capacitance. The points that remain are set by the
+breakpoints of the 30 ps LO edges and of the phase edges, each followed by a
+few short steps, and each point takes about four Newton iterations of 8 ms.
+No option tried removes another third without the loss of rejection that
+trapezoidal integration showed. The power run meets its budget.

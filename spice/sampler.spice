@@ -82,4 +82,19 @@ xh1n h1 half vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xh1p h1 half vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xh2n lo_half h1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xh2p lo_half h1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* the same two gates on the Q drivers, outputs unused: every LO driver's first stage then carries
+* two gate loads, since a lighter Q stage moves the Q windows a few ps against I
+xqa1 clkq_b qp_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xqa2 clkq_b qn_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xqa3 clkq_b qp_b qa_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+xqa4 qa_m qn_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xqs1 halfq qp_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xqs2 halfq halfq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xqs3 halfq qp_b qs_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+xqs4 qs_m halfq_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xqr1 halfq_b qn_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xqr2 halfq_b halfq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xqr3 halfq_b qn_b qr_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+xqr4 qr_m halfq vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends sampler
