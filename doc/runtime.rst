@@ -79,6 +79,11 @@ they come from:
      - 628
      - 16,657
      - 139
+   * - gear, no cap, reltol 2e-3, phases from PWL sources
+     - 3,627
+     - 583
+     - 15,359
+     - 119
    * - trap, no cap
      - 3,535
      - 697
@@ -95,12 +100,13 @@ The findings are these.
 - The 10 ps step cap does much more than the breakpoints. The LO pulses and
   the bridge outputs set about seven breakpoints a nanosecond, and with the
   cap removed the truncation error sets the step between them. The cap
-  forced 60% more accepted time points. Without it the number of points
-  hardly depends on the cap from 50 ps up, but more steps are rejected.
-- The d_cosim bridge costs about 8% of the run. The same deck with the 42
+  forced 60% more accepted time points. A cap of 50 ps gives nearly the
+  points of no cap at all, but more steps are rejected.
+- The d_cosim bridge costs 8 to 14% of the run. The same deck with the 42
   phases replayed from PWL sources of the same waveforms (profiling only)
-  took the same time points and 4% fewer iterations, and its filter outputs
-  matched the bridge run within 10 uV.
+  took the same time points and 4% fewer iterations with the old settings
+  (8% with the new ones), and its filter outputs matched the bridge run
+  within 10 uV.
 - Settling cannot be cut. The figures of the old run taken from records that
   start earlier hold from 45.9 ns on (gain within 0.001 dB, rejection within
   0.1 dB), lose 0.6 dB of rejection at 41.3 ns and 3.7 dB at 36.7 ns. Only
@@ -108,9 +114,11 @@ The findings are these.
 - ``save`` already keeps only the filter outputs, the buffer outputs and four
   device parameters, and ``xtrtol=7`` stays, so the transient tolerance is the
   analog default despite the XSPICE devices.
-- abstol does not change the iterations. reltol sets both the truncation
-  error and the Newton tolerance, and from 1e-3 to 2e-3 it removes about a
-  quarter of the iterations.
+- abstol does not change the iterations. Neither do itl4=30 or newtrunc at
+  reltol 2e-3, so the rejected steps are truncation-error rejections, not
+  Newton failures. reltol sets both the truncation error and the Newton
+  tolerance, and from 1e-3 to 2e-3 it removes about a quarter of the
+  iterations.
 
 Accuracy of the cuts
 --------------------
@@ -222,8 +230,7 @@ The power run simulates the whole channel with the synthesised sequencer on
 the kit's standard-cell transistors. Reset is released at 1.9 ns, the rings run
 from about 6.5 ns (four clk2 cycles later, as in the logic bench), and the
 supply power is averaged over two bank cycles (27.66 ns) from 8 ns, so the
-run stops at 36 ns instead of 70 ns. It
-takes the channel run's settings.
+run stops at 36 ns instead of 70 ns. It takes the channel run's settings.
 
 The same window checks the sequencer. Each of the 42 phases must rise through
 0.45 V, where a select starts to conduct, exactly twice, once a bank cycle.
