@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all deps build channel impulse skew test clean
+.PHONY: all deps build channel impulse skew crossed compression test clean
 
 all: build
 
@@ -36,6 +36,19 @@ skew: deps build
 	  grep '^settle ' build/skew/$$corner$$delay.log; \
 	done; done
 	@test $$(cat build/skew/*.log | grep -c '^settle .*windows=4$$') -eq 10
+
+# each block's short benches at the crossings of benches/crossed_corners.toml, then the
+# channel at the crossings of least and most predicted gain; recorded in doc/crossed_corners.rst
+CROSSED_BENCHES := match,noise,stability,startup,lnta_terms,settle
+
+crossed: deps build
+	$(PYTHON) -m measure.crossed --benches $(CROSSED_BENCHES) --extremes lnta_terms.predicted_gain_db \
+	  --jobs 4 --out doc/crossed_corners.rst
+
+# gain against input level at typical and slow_cold, recorded in doc/compression.rst
+compression: deps build
+	$(PYTHON) -m measure.compression --corners typical,slow_cold --levels=-40,-30,-25,-20,-15 \
+	  --jobs 8 --out doc/compression.rst
 
 test: deps build
 	$(PYTHON) -m pytest -q tests

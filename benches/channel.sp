@@ -1,4 +1,4 @@
-rio-sinc whole channel: two tones at -40 dBm, sequencer RTL through d_cosim
+rio-sinc whole channel: two tones at -40 dBm (pin_dbm), sequencer RTL through d_cosim
 
 .include spice/bias.spice
 .include spice/lnta.spice
@@ -12,8 +12,9 @@ rio-sinc whole channel: two tones at -40 dBm, sequencer RTL through d_cosim
 
 .param fc=433.92e6
 .param tlo={1/fc}
-* -40 dBm available from 50 ohm is 6.325 mV peak of emf per tone
-.param emf=6.3246e-3
+* available power per tone from 50 ohm; -40 dBm is 6.325 mV peak of emf
+.param pin_dbm=-40
+.param emf={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 .param f_wanted=437.31e6
 .param f_alias=657.66e6
 

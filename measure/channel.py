@@ -1,5 +1,6 @@
 """Gain, alias rejection and quadrature of the channel from channel.txt."""
 
+import os
 import sys
 
 from . import spectrum
@@ -21,6 +22,16 @@ def q_follows_i(lo_order):
     if rotated[2] != "lo_in":
         raise DataError(f"LO order {lo_order!r} does not put lo_in half a period after lo_ip")
     return rotated[1] == "lo_qp"
+
+
+def source_emf(level):
+    """Tone emf for a level sweep's setting in dBm, or the -40 dBm default where there is none."""
+    if level is None or level == "":
+        return spectrum.DEFAULT_EMF
+    try:
+        return spectrum.emf_of_level(float(level))
+    except ValueError as error:
+        raise DataError(f"input level {level!r} is not a number of dBm") from error
 
 
 def channel_figures(time, vectors, t0, period, count, emf, lo_order=DEFAULT_LO_ORDER, png=None, path="channel.txt"):
@@ -53,8 +64,9 @@ def main(argv=None):
                            help="time of the first sample in s (default: last sample on the last time point)")
     arguments.add_argument("--period", type=float, default=spectrum.OUTPUT_PERIOD, help="output sample period in s")
     arguments.add_argument("--count", type=int, default=spectrum.RECORD_COUNT, help="samples in the record")
-    arguments.add_argument("--emf", type=float, default=spectrum.DEFAULT_EMF,
-                           help="source EMF peak of each tone in V (default -40 dBm from 50 ohm)")
+    arguments.add_argument("--emf", type=float,
+                           help="source EMF peak of each tone in V (default: the level in $SIGNOFF_PIN_DBM, "
+                                "else -40 dBm from 50 ohm)")
     arguments.add_argument("--lo-order", default=DEFAULT_LO_ORDER, help="LO phases in time order")
     arguments.add_argument("--png", help="write the output spectrum to this PNG")
     options = arguments.parse_args(argv)
@@ -62,8 +74,9 @@ def main(argv=None):
     def body():
         path = input_path(options.file, DEFAULT_NAME)
         _, time, vectors = read_table(path)
+        emf = options.emf if options.emf is not None else source_emf(os.environ.get("SIGNOFF_PIN_DBM"))
         t0 = options.t0 if options.t0 is not None else time[-1] - (options.count - 1) * options.period
-        figures = channel_figures(time, vectors, t0, options.period, options.count, options.emf,
+        figures = channel_figures(time, vectors, t0, options.period, options.count, emf,
                                   options.lo_order, options.png, path)
         return format_figures(figures)
 

@@ -35,6 +35,11 @@ ALIAS_BIN = 2
 DEFAULT_EMF = 2 * np.sqrt(2 * 50 * 1e-7)
 
 
+def emf_of_level(pin_dbm, resistance=50.0):
+    """Peak emf of a source of this resistance that makes pin_dbm available."""
+    return float(np.sqrt(8 * resistance * 1e-3 * 10 ** (pin_dbm / 10)))
+
+
 def sample_at(time, values, t0, period, count):
     """Values at t0 + k*period (k < count) by linear interpolation, failing outside the data."""
     if count < 8:

@@ -147,3 +147,19 @@ def test_channel_cli_runs_and_fails(tmp_path, capsys):
     assert channel.main([str(tmp_path / "garbled.txt"), "--t0", "50e-9"]) != 0
     assert channel.main([str(tmp_path / "absent.txt"), "--t0", "50e-9"]) != 0
     assert capsys.readouterr().out == ""
+
+
+def test_emf_of_level():
+    assert spectrum.emf_of_level(-40) == pytest.approx(spectrum.DEFAULT_EMF, rel=1e-12)
+    assert spectrum.emf_of_level(-40 + 20 * np.log10(2)) == pytest.approx(2 * spectrum.DEFAULT_EMF, rel=1e-12)
+
+
+def test_channel_gain_follows_the_swept_level(tmp_path, capsys, monkeypatch):
+    write_channel(tmp_path / "channel.txt", 20, 20, 50, 50)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", "-40")
+    at_default = figures_of(capsys, ["--t0", "50e-9"])["gain_db"]
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", "-20.0")
+    assert figures_of(capsys, ["--t0", "50e-9"])["gain_db"] == pytest.approx(at_default - 20, abs=1e-6)
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", "-20 dBm")
+    assert channel.main(["--t0", "50e-9"]) != 0
