@@ -11,15 +11,15 @@ Cblock_n src_n block_n 100p
 Rblock_n block_n gate_n 0.0367
 
 * gate inductors, resonate the lnta input capacitance at 433.92 MHz
-Lgate_p gate_p lgate_p 56.7n
-Rgate_p lgate_p rf_p 10.31
-Lgate_n gate_n lgate_n 56.7n
-Rgate_n lgate_n rf_n 10.31
+Lgate_p gate_p lgate_p 59.0n
+Rgate_p lgate_p rf_p 10.72
+Lgate_n gate_n lgate_n 59.0n
+Rgate_n lgate_n rf_n 10.72
 
 * degeneration inductors, set the real part of the input to 25 ohm per side
-Ldeg_p deg_p ldeg_p 2.9n
-Rdeg_p ldeg_p vss 0.5271
-Ldeg_n deg_n ldeg_n 2.9n
-Rdeg_n ldeg_n vss 0.5271
+Ldeg_p deg_p ldeg_p 1.6n
+Rdeg_p ldeg_p vss 0.2908
+Ldeg_n deg_n ldeg_n 1.6n
+Rdeg_n ldeg_n vss 0.2908
 
 .ends rf_match

@@ -3,10 +3,11 @@
 .subckt lnta vdd vss rf_p rf_n deg_p deg_n out_p out_n vgn vcasn vbl cm_ctrl cm_sense
 
 * input pair
-* 22 times mn_ref of the bias at its length and drain voltage, so gm follows 1/R (0.6 mA a side at typical)
-* the large gate area sets Cgs near 2 pF, for an input network Q near 4
-Xm_in_p drain_p rf_p deg_p vss sg13_lv_nmos w=352u l=1u ng=32
-Xm_in_n drain_n rf_n deg_n vss sg13_lv_nmos w=352u l=1u ng=32
+* 28 times mn_ref of the bias at its length and drain voltage, so gm follows 1/R (0.64 mA a side at typical)
+* the gate area sets Cgs near 2 pF, for an input network Q near 4
+* 0.7 um rather than 1 um raises fT at that Cgs, which the noise figure at 125 C needs
+Xm_in_p drain_p rf_p deg_p vss sg13_lv_nmos w=504u l=0.7u ng=48
+Xm_in_n drain_n rf_n deg_n vss sg13_lv_nmos w=504u l=0.7u ng=48
 
 * gate bias from vgn
 * 50 kohm keeps the bias resistors' noise below 0.1 dB of noise figure

@@ -124,3 +124,27 @@ corner. The loads were widened (256/2 um and 192/1 um) so Ro a side reached
 The lower sense divider and its 0.3 pF capacitor raised it to 49.8 to 63.4
 degrees, with the CMFB tail 0.12 V or more above saturation at every
 corner.
+
+Shorter input pair
+------------------
+
+The input pair and the reference were later shortened to 0.7 um at the same
+gate area for the noise figure (see the note on the LNTA noise figure). The
+pair's gm rose by 2.2 dB at typical and 2.6 dB at slow_hot, and the predicted gain spread fell from 1.93 to
+1.79 dB. Whole-channel runs of that design at the two extreme corners
+(``signoff sim signoff/rio_sinc.toml channel``, schematic, about 25 minutes of
+CPU each):
+
+=========== ============ ================ ================
+Corner      gain_db      rejection_db     buffer_margin_v
+=========== ============ ================ ================
+slow_hot    20.56        58.61            0.16
+fast_cold   23.31        62.94            0.45
+=========== ============ ================ ================
+
+The spread between these corners is 2.75 dB against the limit of 4 dB, and the
+lowest gain is 20.56 dB. Typical, slow_cold and fast_hot were not rerun. In
+both runs the bench's four mismatch samples ended on SIGTERM (ngspice exit code
+-15) a few seconds after they started and gave no value, so
+alias_rejection_mismatch was not measured here. model_agreement needs the
+model's own run, which was not made.
