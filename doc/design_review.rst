@@ -7,6 +7,8 @@ start-up at the worst corner, the sequencer's sequences and the run time of
 the longest simulation. Findings R1 to R9 were fixed in the plan before
 design started. Cases C1 to C3 came from a second reading of the plan and
 were fixed in the design, except C2, which waits for the routed sequencer.
+Findings R10 to R20 came from a review of the revised plan and of the first
+transistor-level channel, and were fixed in the design that followed.
 Each row names the bench or run that covers it. Where that bench does not
 exist yet, the row names the part that will bring it, and the item stands on
 ``signoff/pending``.
@@ -121,3 +123,100 @@ exist yet, the row names the part that will bring it, and the item stands on
        ``rejection_db`` are the lower of I and Q.
      - ``channel``: project rows ``iq_gain_error`` (at most 1 dB) and
        ``quadrature`` (wanted sideband at least 20 dB above the image).
+   * - R10
+     - serious
+     - The only resistive load of the LNTA was its 40 kohm sense string, so
+       the gain went as gm (Ro || Rsc). Hot, Ro a side fell to 0.8 kohm and
+       the locked corners pair high R with high C, which spread the gain
+       8.47 dB.
+     - A centre-tapped rppd load RL of two units of the reference
+       resistor, near 2 Rsc, so the gain goes as gm RL; a cascoded
+       reference with gm R held within 1 dB; output CM held within 50 mV.
+     - ``lnta_terms`` prints each spread term at every corner (project row
+       ``lnta_cm_error``); the goal ``gain_spread_db`` over the five
+       channel runs.
+   * - R11
+     - serious
+     - A bank bench with the in-channel tone 3.39 MHz above Fc in a
+       32-sample record puts it half a bin off, so a perfect bank reads
+       about 4 dB of rejection.
+     - The bank bench's in-channel tone sits 13.56 MHz above Fc (bin 2) and
+       the alias in bin 1.
+     - ``bank`` in ``signoff/sinc_core.toml`` (row
+       ``bank_alias_rejection``) at the five corners.
+   * - R12
+     - serious
+     - Capacitance-only extraction has no gradient and LVS merges parallel
+       units, so neither catches units exchanged between cells or a layout
+       that is not common-centroid.
+     - A figure from the drawn unit positions gives each group's centroid
+       offset from the whole array's; the planted layout fault is caught
+       for that reason.
+     - ``centroid`` in ``signoff/sinc_core.toml`` (project row
+       ``unit_centroid``) and the fault ``unmirrored_column``.
+   * - R13
+     - serious
+     - With RL's centre tap as the sense point the NMOS CMFB pair's gates
+       fall by 135 mV at slow_cold and its tail leaves saturation.
+     - The centre tap is level-shifted by a 10 kohm and 30 kohm divider to
+       vdd, with 0.3 pF across the lower leg for phase margin.
+     - ``stability`` prints ``tail_margin_v`` with the phase margin at
+       every corner (row ``loop_stability``).
+   * - R14
+     - minor
+     - RL drains about one cell charge a window, which moves the history
+       IIR's pole and costs about 6 dB of alias rejection against the
+       first budget.
+     - Budget restated at about 61 dB; the model takes RL's charge per
+       window.
+     - ``channel`` (row ``alias_rejection``); ``model_agreement`` waits for
+       the model (pending).
+   * - R15
+     - serious
+     - The start-up bench ramped the supply from zero, where the beta
+       multiplier starts through subthreshold conduction, and judged against
+       its own operating point, so a missing start-up device passed.
+     - The bench starts from the stuck state with the supply up, judges the
+       copied reference current against a fixed 25 to 100 uA window and
+       prints the start-up node's final level.
+     - ``startup`` (row ``bias_startup``) at every corner.
+   * - R16
+     - minor
+     - ``select_overlap`` counted the most selects on one node minus one, so
+       a phase stuck low still read 0 and the power row passed.
+     - The power bench counts every phase's select pulses over two bank
+       cycles and each overlap start.
+     - ``power``: project rows ``select_count`` and ``select_overlap``.
+   * - R17
+     - serious
+     - The LNTA's AC benches loaded it with 3 pF to ground and 200 kohm to
+       vcm, while the sampler is about 1.3 kohm a side in band with a
+       floating history capacitor.
+     - A stated linear equivalent of the sampler (``benches/sampler_lti.inc``)
+       loads the LNTA in every AC bench.
+     - ``noise``, ``match``, ``iip3``, ``stability`` and ``lnta_terms``.
+   * - R18
+     - serious
+     - The buffers' margin was read at -40 dBm; near compression the output
+       swings about 0.26 V a side and the current source at slow_cold
+       enters triode.
+     - The margin is read at the input level of 1 dB compression at
+       slow_cold.
+     - ``make compression`` (``doc/compression.rst``).
+   * - R19
+     - serious
+     - The slot marker lo_ip OR lo_qp was sampled at the instant lo_ip
+       hands over to lo_qp; with lo_qp 100 ps late stage 0 never loaded.
+     - The marker comes from a latch set by lo_ip and cleared by lo_in; the
+       sequencer's inputs carry their pin capacitance.
+     - ``logic`` with each LO phase skewed by 100 ps; ``make skew`` at
+       every corner with lo_qp 100 ps early and late
+       (``doc/notes/slot_marker.rst``).
+   * - R20
+     - serious
+     - The channel run took 21 minutes of CPU a corner and the power run
+       20, so sign-off took 43 to 47 minutes.
+     - The channel was profiled, the 10 ps step cap dropped and reltol set
+       to 2e-3, with gain and rejection checked against the old settings;
+       the power run averages two bank cycles.
+     - CPU times in ``doc/runtime.rst``; the CI wall time of each landing.
