@@ -14,7 +14,8 @@ rio-sinc whole channel: two tones at -40 dBm (pin_dbm), sequencer RTL through d_
 .param tlo={1/fc}
 * available power per tone from 50 ohm; -40 dBm is 6.325 mV peak of emf
 .param pin_dbm=-40
-.param emf={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
+.param pin_level={pin_dbm}
+.param emf={sqrt(8*50*1e-3*pow(10, pin_level/10))}
 .param f_wanted=437.31e6
 .param f_alias=657.66e6
 
