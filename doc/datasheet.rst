@@ -34,7 +34,7 @@ Ports
      - 25% LO phases at Fc, in this order, rail to rail
    * - clk2, lo_half
      - output
-     - sequencer clock (high in the I windows) and slot marker (high in I+ and Q+)
+     - sequencer clock (high in the I windows) and slot marker (set at the start of I+, cleared at the start of I-)
    * - seq_i0 to seq_i20, seq_q0 to seq_q20
      - input
      - the sequencer's phases, active high
@@ -68,12 +68,15 @@ Blocks
    * - Cell
      - Contents
    * - ``lnta``
-     - NMOS pair (352/1 um per side) with cascodes, PMOS loads at 1 um, resistive common-mode sense
+     - NMOS pair (504/0.7 um per side) with cascodes, PMOS loads at 2 um and 1 um, a centre-tapped rppd load
+       RL of 2.9 kohm between the outputs, CMFB sense at the centre tap through a 10 and 30 kohm divider
    * - ``bias``
-     - beta-multiplier constant-gm reference on rppd with start-up, mirrors, vcm = vdd/4, the CMFB amplifier
+     - cascoded beta-multiplier constant-gm reference on two units of RL's rppd, with its degenerated device's
+       bulk on its source, start-up on both mirror gates, cascoded mirrors, vcm = vdd/4, the CMFB amplifier
    * - ``sampler``
      - four LO drivers, 2 pF coupling capacitors, 24 um sampling pairs, the two rotated 1.2 pF history capacitors
-       behind them, and the clk2 and lo_half gates
+       behind them, the clk2 gate and the lo_half latch (set by lo_ip, cleared by lo_in), with a twin of the latch's
+       gates on the Q drivers so that all four LO drivers carry the same load
    * - ``sinc_core``
      - three banks of four cells of four 100 fF units a side, integrate, read and reset switches sized per unit,
        0.8 pF output hold capacitors
