@@ -1,16 +1,25 @@
 * sinc_core: one path's sinc^2 charge-division array, M = 4, three interleaved banks
-* cell k holds k+1 units in group A and 3-k in group B; units are 100 fF cap_cmim, one instance each
+* cell k holds k+1 units in group A and 3-k in group B; units are 100 fF cap_cmim
+* every unit is two 5.72 um halves of 50 fF, one instance each, drawn point-symmetric about the array centre
 
 .subckt sinc_cell0 vss vcm ip in outp outn sel rda rdb rst
 * group A: 1 unit (coefficient 1), group B: 3 units
-xca0p ap vss cap_cmim w=8.11u l=8.11u
-xcb0p bp vss cap_cmim w=8.11u l=8.11u
-xcb1p bp vss cap_cmim w=8.11u l=8.11u
-xcb2p bp vss cap_cmim w=8.11u l=8.11u
-xca0n an vss cap_cmim w=8.11u l=8.11u
-xcb0n bn vss cap_cmim w=8.11u l=8.11u
-xcb1n bn vss cap_cmim w=8.11u l=8.11u
-xcb2n bn vss cap_cmim w=8.11u l=8.11u
+xca0p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca0p_1 ap vss cap_cmim w=5.72u l=5.72u
+xcb0p_0 bp vss cap_cmim w=5.72u l=5.72u
+xcb0p_1 bp vss cap_cmim w=5.72u l=5.72u
+xcb1p_0 bp vss cap_cmim w=5.72u l=5.72u
+xcb1p_1 bp vss cap_cmim w=5.72u l=5.72u
+xcb2p_0 bp vss cap_cmim w=5.72u l=5.72u
+xcb2p_1 bp vss cap_cmim w=5.72u l=5.72u
+xca0n_0 an vss cap_cmim w=5.72u l=5.72u
+xca0n_1 an vss cap_cmim w=5.72u l=5.72u
+xcb0n_0 bn vss cap_cmim w=5.72u l=5.72u
+xcb0n_1 bn vss cap_cmim w=5.72u l=5.72u
+xcb1n_0 bn vss cap_cmim w=5.72u l=5.72u
+xcb1n_1 bn vss cap_cmim w=5.72u l=5.72u
+xcb2n_0 bn vss cap_cmim w=5.72u l=5.72u
+xcb2n_1 bn vss cap_cmim w=5.72u l=5.72u
 
 * integrate, 8u a unit so every group settles with one time constant
 xsap ip sel ap vss sg13_lv_nmos w=8u l=0.13u ng=2
@@ -33,14 +42,22 @@ xzbn bn rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
 
 .subckt sinc_cell1 vss vcm ip in outp outn sel rda rdb rst
 * group A: 2 units (coefficient 2), group B: 2 units
-xca0p ap vss cap_cmim w=8.11u l=8.11u
-xca1p ap vss cap_cmim w=8.11u l=8.11u
-xcb0p bp vss cap_cmim w=8.11u l=8.11u
-xcb1p bp vss cap_cmim w=8.11u l=8.11u
-xca0n an vss cap_cmim w=8.11u l=8.11u
-xca1n an vss cap_cmim w=8.11u l=8.11u
-xcb0n bn vss cap_cmim w=8.11u l=8.11u
-xcb1n bn vss cap_cmim w=8.11u l=8.11u
+xca0p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca0p_1 ap vss cap_cmim w=5.72u l=5.72u
+xca1p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca1p_1 ap vss cap_cmim w=5.72u l=5.72u
+xcb0p_0 bp vss cap_cmim w=5.72u l=5.72u
+xcb0p_1 bp vss cap_cmim w=5.72u l=5.72u
+xcb1p_0 bp vss cap_cmim w=5.72u l=5.72u
+xcb1p_1 bp vss cap_cmim w=5.72u l=5.72u
+xca0n_0 an vss cap_cmim w=5.72u l=5.72u
+xca0n_1 an vss cap_cmim w=5.72u l=5.72u
+xca1n_0 an vss cap_cmim w=5.72u l=5.72u
+xca1n_1 an vss cap_cmim w=5.72u l=5.72u
+xcb0n_0 bn vss cap_cmim w=5.72u l=5.72u
+xcb0n_1 bn vss cap_cmim w=5.72u l=5.72u
+xcb1n_0 bn vss cap_cmim w=5.72u l=5.72u
+xcb1n_1 bn vss cap_cmim w=5.72u l=5.72u
 
 * integrate, 8u a unit so every group settles with one time constant
 xsap ip sel ap vss sg13_lv_nmos w=16u l=0.13u ng=4
@@ -63,14 +80,22 @@ xzbn bn rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 .subckt sinc_cell2 vss vcm ip in outp outn sel rda rdb rst
 * group A: 3 units (coefficient 3), group B: 1 unit
-xca0p ap vss cap_cmim w=8.11u l=8.11u
-xca1p ap vss cap_cmim w=8.11u l=8.11u
-xca2p ap vss cap_cmim w=8.11u l=8.11u
-xcb0p bp vss cap_cmim w=8.11u l=8.11u
-xca0n an vss cap_cmim w=8.11u l=8.11u
-xca1n an vss cap_cmim w=8.11u l=8.11u
-xca2n an vss cap_cmim w=8.11u l=8.11u
-xcb0n bn vss cap_cmim w=8.11u l=8.11u
+xca0p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca0p_1 ap vss cap_cmim w=5.72u l=5.72u
+xca1p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca1p_1 ap vss cap_cmim w=5.72u l=5.72u
+xca2p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca2p_1 ap vss cap_cmim w=5.72u l=5.72u
+xcb0p_0 bp vss cap_cmim w=5.72u l=5.72u
+xcb0p_1 bp vss cap_cmim w=5.72u l=5.72u
+xca0n_0 an vss cap_cmim w=5.72u l=5.72u
+xca0n_1 an vss cap_cmim w=5.72u l=5.72u
+xca1n_0 an vss cap_cmim w=5.72u l=5.72u
+xca1n_1 an vss cap_cmim w=5.72u l=5.72u
+xca2n_0 an vss cap_cmim w=5.72u l=5.72u
+xca2n_1 an vss cap_cmim w=5.72u l=5.72u
+xcb0n_0 bn vss cap_cmim w=5.72u l=5.72u
+xcb0n_1 bn vss cap_cmim w=5.72u l=5.72u
 
 * integrate, 8u a unit so every group settles with one time constant
 xsap ip sel ap vss sg13_lv_nmos w=24u l=0.13u ng=6
@@ -93,14 +118,22 @@ xzbn bn rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 .subckt sinc_cell3 vss vcm ip in outp outn sel rda rdb rst
 * group A: 4 units (coefficient 4), group B: 0 units
-xca0p ap vss cap_cmim w=8.11u l=8.11u
-xca1p ap vss cap_cmim w=8.11u l=8.11u
-xca2p ap vss cap_cmim w=8.11u l=8.11u
-xca3p ap vss cap_cmim w=8.11u l=8.11u
-xca0n an vss cap_cmim w=8.11u l=8.11u
-xca1n an vss cap_cmim w=8.11u l=8.11u
-xca2n an vss cap_cmim w=8.11u l=8.11u
-xca3n an vss cap_cmim w=8.11u l=8.11u
+xca0p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca0p_1 ap vss cap_cmim w=5.72u l=5.72u
+xca1p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca1p_1 ap vss cap_cmim w=5.72u l=5.72u
+xca2p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca2p_1 ap vss cap_cmim w=5.72u l=5.72u
+xca3p_0 ap vss cap_cmim w=5.72u l=5.72u
+xca3p_1 ap vss cap_cmim w=5.72u l=5.72u
+xca0n_0 an vss cap_cmim w=5.72u l=5.72u
+xca0n_1 an vss cap_cmim w=5.72u l=5.72u
+xca1n_0 an vss cap_cmim w=5.72u l=5.72u
+xca1n_1 an vss cap_cmim w=5.72u l=5.72u
+xca2n_0 an vss cap_cmim w=5.72u l=5.72u
+xca2n_1 an vss cap_cmim w=5.72u l=5.72u
+xca3n_0 an vss cap_cmim w=5.72u l=5.72u
+xca3n_1 an vss cap_cmim w=5.72u l=5.72u
 
 * integrate, 8u a unit so every group settles with one time constant
 xsap ip sel ap vss sg13_lv_nmos w=32u l=0.13u ng=8
@@ -131,12 +164,4 @@ xbank2 vss vcm n0p n0n n1p n1n outp outn ph8 ph9 ph10 ph11 ph14 ph17 ph20 sinc_b
 * output hold, half the 1.6 pF read capacitance
 xchp outp vss cap_cmim w=23.04u l=23.04u
 xchn outn vss cap_cmim w=23.04u l=23.04u
-
-* wire estimates: node buses span three banks, output bus the whole array
-cw0p n0p vss 40f
-cw0n n0n vss 40f
-cw1p n1p vss 40f
-cw1n n1n vss 40f
-cwop outp vss 60f
-cwon outn vss 60f
 .ends sinc_core
