@@ -3,14 +3,21 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all deps build channel impulse test clean
+.PHONY: all deps build layout channel impulse test clean
 
 all: build
 
-build: cosim synth
+build: cosim synth layout
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+# drawn I-path sinc^2 bank: build/layout/sinc_core.mag and .gds
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/sinc_core.mag build/layout/sinc_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sinc_core.tcl > build/layout/magic.log
+	test -s build/layout/sinc_core.mag && test -s build/layout/sinc_core.gds
 
 # typical corner of the whole channel, and its output spectrum
 channel: deps build

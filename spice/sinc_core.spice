@@ -1,153 +1,98 @@
 * sinc_core: one path's sinc^2 charge-division array, M = 4, three interleaved banks
 * cell k holds k+1 units in group A and 3-k in group B; units are 100 fF cap_cmim
-* every unit is two 5.72 um halves of 50 fF, one instance each, drawn point-symmetric about the array centre
+
+* half unit: 50 fF and its own switches, half a unit's size each
+* every unit is two halves on opposite sides of the array centre, and each half keeps its own node
+* so that no wire joins halves across the array and every coefficient is a count of like nodes
+.subckt sinc_half vss vcm in out sel rd rst
+xc top vss cap_cmim w=5.72u l=5.72u
+* integrate, 8u a unit so every group settles with one time constant
+xs in sel top vss sg13_lv_nmos w=4u l=0.13u ng=1
+* read, 4u a unit
+xr top rd out vss sg13_lv_nmos w=2u l=0.13u ng=1
+* reset to vcm, 2u a unit
+xz top rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends sinc_half
 
 .subckt sinc_cell0 vss vcm ip in outp outn sel rda rdb rst
 * group A: 1 unit (coefficient 1), group B: 3 units
-xca0p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca0p_1 ap vss cap_cmim w=5.72u l=5.72u
-xcb0p_0 bp vss cap_cmim w=5.72u l=5.72u
-xcb0p_1 bp vss cap_cmim w=5.72u l=5.72u
-xcb1p_0 bp vss cap_cmim w=5.72u l=5.72u
-xcb1p_1 bp vss cap_cmim w=5.72u l=5.72u
-xcb2p_0 bp vss cap_cmim w=5.72u l=5.72u
-xcb2p_1 bp vss cap_cmim w=5.72u l=5.72u
-xca0n_0 an vss cap_cmim w=5.72u l=5.72u
-xca0n_1 an vss cap_cmim w=5.72u l=5.72u
-xcb0n_0 bn vss cap_cmim w=5.72u l=5.72u
-xcb0n_1 bn vss cap_cmim w=5.72u l=5.72u
-xcb1n_0 bn vss cap_cmim w=5.72u l=5.72u
-xcb1n_1 bn vss cap_cmim w=5.72u l=5.72u
-xcb2n_0 bn vss cap_cmim w=5.72u l=5.72u
-xcb2n_1 bn vss cap_cmim w=5.72u l=5.72u
-
-* integrate, 8u a unit so every group settles with one time constant
-xsap ip sel ap vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsbp ip sel bp vss sg13_lv_nmos w=24u l=0.13u ng=6
-xsan in sel an vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsbn in sel bn vss sg13_lv_nmos w=24u l=0.13u ng=6
-
-* read
-xrap ap rda outp vss sg13_lv_nmos w=4u l=0.13u ng=1
-xrbp bp rdb outp vss sg13_lv_nmos w=12u l=0.13u ng=3
-xran an rda outn vss sg13_lv_nmos w=4u l=0.13u ng=1
-xrbn bn rdb outn vss sg13_lv_nmos w=12u l=0.13u ng=3
-
-* reset to vcm
-xzap ap rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xzbp bp rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
-xzan an rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xzbn bn rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
+xa0p vss vcm ip outp sel rda rst sinc_half
+xa1p vss vcm ip outp sel rda rst sinc_half
+xb0p vss vcm ip outp sel rdb rst sinc_half
+xb1p vss vcm ip outp sel rdb rst sinc_half
+xb2p vss vcm ip outp sel rdb rst sinc_half
+xb3p vss vcm ip outp sel rdb rst sinc_half
+xb4p vss vcm ip outp sel rdb rst sinc_half
+xb5p vss vcm ip outp sel rdb rst sinc_half
+xa0n vss vcm in outn sel rda rst sinc_half
+xa1n vss vcm in outn sel rda rst sinc_half
+xb0n vss vcm in outn sel rdb rst sinc_half
+xb1n vss vcm in outn sel rdb rst sinc_half
+xb2n vss vcm in outn sel rdb rst sinc_half
+xb3n vss vcm in outn sel rdb rst sinc_half
+xb4n vss vcm in outn sel rdb rst sinc_half
+xb5n vss vcm in outn sel rdb rst sinc_half
 .ends sinc_cell0
 
 .subckt sinc_cell1 vss vcm ip in outp outn sel rda rdb rst
 * group A: 2 units (coefficient 2), group B: 2 units
-xca0p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca0p_1 ap vss cap_cmim w=5.72u l=5.72u
-xca1p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca1p_1 ap vss cap_cmim w=5.72u l=5.72u
-xcb0p_0 bp vss cap_cmim w=5.72u l=5.72u
-xcb0p_1 bp vss cap_cmim w=5.72u l=5.72u
-xcb1p_0 bp vss cap_cmim w=5.72u l=5.72u
-xcb1p_1 bp vss cap_cmim w=5.72u l=5.72u
-xca0n_0 an vss cap_cmim w=5.72u l=5.72u
-xca0n_1 an vss cap_cmim w=5.72u l=5.72u
-xca1n_0 an vss cap_cmim w=5.72u l=5.72u
-xca1n_1 an vss cap_cmim w=5.72u l=5.72u
-xcb0n_0 bn vss cap_cmim w=5.72u l=5.72u
-xcb0n_1 bn vss cap_cmim w=5.72u l=5.72u
-xcb1n_0 bn vss cap_cmim w=5.72u l=5.72u
-xcb1n_1 bn vss cap_cmim w=5.72u l=5.72u
-
-* integrate, 8u a unit so every group settles with one time constant
-xsap ip sel ap vss sg13_lv_nmos w=16u l=0.13u ng=4
-xsbp ip sel bp vss sg13_lv_nmos w=16u l=0.13u ng=4
-xsan in sel an vss sg13_lv_nmos w=16u l=0.13u ng=4
-xsbn in sel bn vss sg13_lv_nmos w=16u l=0.13u ng=4
-
-* read
-xrap ap rda outp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xrbp bp rdb outp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xran an rda outn vss sg13_lv_nmos w=8u l=0.13u ng=2
-xrbn bn rdb outn vss sg13_lv_nmos w=8u l=0.13u ng=2
-
-* reset to vcm
-xzap ap rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
-xzbp bp rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
-xzan an rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
-xzbn bn rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
+xa0p vss vcm ip outp sel rda rst sinc_half
+xa1p vss vcm ip outp sel rda rst sinc_half
+xa2p vss vcm ip outp sel rda rst sinc_half
+xa3p vss vcm ip outp sel rda rst sinc_half
+xb0p vss vcm ip outp sel rdb rst sinc_half
+xb1p vss vcm ip outp sel rdb rst sinc_half
+xb2p vss vcm ip outp sel rdb rst sinc_half
+xb3p vss vcm ip outp sel rdb rst sinc_half
+xa0n vss vcm in outn sel rda rst sinc_half
+xa1n vss vcm in outn sel rda rst sinc_half
+xa2n vss vcm in outn sel rda rst sinc_half
+xa3n vss vcm in outn sel rda rst sinc_half
+xb0n vss vcm in outn sel rdb rst sinc_half
+xb1n vss vcm in outn sel rdb rst sinc_half
+xb2n vss vcm in outn sel rdb rst sinc_half
+xb3n vss vcm in outn sel rdb rst sinc_half
 .ends sinc_cell1
 
 .subckt sinc_cell2 vss vcm ip in outp outn sel rda rdb rst
 * group A: 3 units (coefficient 3), group B: 1 unit
-xca0p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca0p_1 ap vss cap_cmim w=5.72u l=5.72u
-xca1p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca1p_1 ap vss cap_cmim w=5.72u l=5.72u
-xca2p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca2p_1 ap vss cap_cmim w=5.72u l=5.72u
-xcb0p_0 bp vss cap_cmim w=5.72u l=5.72u
-xcb0p_1 bp vss cap_cmim w=5.72u l=5.72u
-xca0n_0 an vss cap_cmim w=5.72u l=5.72u
-xca0n_1 an vss cap_cmim w=5.72u l=5.72u
-xca1n_0 an vss cap_cmim w=5.72u l=5.72u
-xca1n_1 an vss cap_cmim w=5.72u l=5.72u
-xca2n_0 an vss cap_cmim w=5.72u l=5.72u
-xca2n_1 an vss cap_cmim w=5.72u l=5.72u
-xcb0n_0 bn vss cap_cmim w=5.72u l=5.72u
-xcb0n_1 bn vss cap_cmim w=5.72u l=5.72u
-
-* integrate, 8u a unit so every group settles with one time constant
-xsap ip sel ap vss sg13_lv_nmos w=24u l=0.13u ng=6
-xsbp ip sel bp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsan in sel an vss sg13_lv_nmos w=24u l=0.13u ng=6
-xsbn in sel bn vss sg13_lv_nmos w=8u l=0.13u ng=2
-
-* read
-xrap ap rda outp vss sg13_lv_nmos w=12u l=0.13u ng=3
-xrbp bp rdb outp vss sg13_lv_nmos w=4u l=0.13u ng=1
-xran an rda outn vss sg13_lv_nmos w=12u l=0.13u ng=3
-xrbn bn rdb outn vss sg13_lv_nmos w=4u l=0.13u ng=1
-
-* reset to vcm
-xzap ap rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
-xzbp bp rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xzan an rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
-xzbn bn rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
+xa0p vss vcm ip outp sel rda rst sinc_half
+xa1p vss vcm ip outp sel rda rst sinc_half
+xa2p vss vcm ip outp sel rda rst sinc_half
+xa3p vss vcm ip outp sel rda rst sinc_half
+xa4p vss vcm ip outp sel rda rst sinc_half
+xa5p vss vcm ip outp sel rda rst sinc_half
+xb0p vss vcm ip outp sel rdb rst sinc_half
+xb1p vss vcm ip outp sel rdb rst sinc_half
+xa0n vss vcm in outn sel rda rst sinc_half
+xa1n vss vcm in outn sel rda rst sinc_half
+xa2n vss vcm in outn sel rda rst sinc_half
+xa3n vss vcm in outn sel rda rst sinc_half
+xa4n vss vcm in outn sel rda rst sinc_half
+xa5n vss vcm in outn sel rda rst sinc_half
+xb0n vss vcm in outn sel rdb rst sinc_half
+xb1n vss vcm in outn sel rdb rst sinc_half
 .ends sinc_cell2
 
 .subckt sinc_cell3 vss vcm ip in outp outn sel rda rdb rst
 * group A: 4 units (coefficient 4), group B: 0 units
-xca0p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca0p_1 ap vss cap_cmim w=5.72u l=5.72u
-xca1p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca1p_1 ap vss cap_cmim w=5.72u l=5.72u
-xca2p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca2p_1 ap vss cap_cmim w=5.72u l=5.72u
-xca3p_0 ap vss cap_cmim w=5.72u l=5.72u
-xca3p_1 ap vss cap_cmim w=5.72u l=5.72u
-xca0n_0 an vss cap_cmim w=5.72u l=5.72u
-xca0n_1 an vss cap_cmim w=5.72u l=5.72u
-xca1n_0 an vss cap_cmim w=5.72u l=5.72u
-xca1n_1 an vss cap_cmim w=5.72u l=5.72u
-xca2n_0 an vss cap_cmim w=5.72u l=5.72u
-xca2n_1 an vss cap_cmim w=5.72u l=5.72u
-xca3n_0 an vss cap_cmim w=5.72u l=5.72u
-xca3n_1 an vss cap_cmim w=5.72u l=5.72u
-
-* integrate, 8u a unit so every group settles with one time constant
-xsap ip sel ap vss sg13_lv_nmos w=32u l=0.13u ng=8
-xsan in sel an vss sg13_lv_nmos w=32u l=0.13u ng=8
-
-* read
-xrap ap rda outp vss sg13_lv_nmos w=16u l=0.13u ng=4
-xran an rda outn vss sg13_lv_nmos w=16u l=0.13u ng=4
-
-* reset to vcm
-xzap ap rst vcm vss sg13_lv_nmos w=8u l=0.13u ng=1
-xzan an rst vcm vss sg13_lv_nmos w=8u l=0.13u ng=1
+xa0p vss vcm ip outp sel rda rst sinc_half
+xa1p vss vcm ip outp sel rda rst sinc_half
+xa2p vss vcm ip outp sel rda rst sinc_half
+xa3p vss vcm ip outp sel rda rst sinc_half
+xa4p vss vcm ip outp sel rda rst sinc_half
+xa5p vss vcm ip outp sel rda rst sinc_half
+xa6p vss vcm ip outp sel rda rst sinc_half
+xa7p vss vcm ip outp sel rda rst sinc_half
+xa0n vss vcm in outn sel rda rst sinc_half
+xa1n vss vcm in outn sel rda rst sinc_half
+xa2n vss vcm in outn sel rda rst sinc_half
+xa3n vss vcm in outn sel rda rst sinc_half
+xa4n vss vcm in outn sel rda rst sinc_half
+xa5n vss vcm in outn sel rda rst sinc_half
+xa6n vss vcm in outn sel rda rst sinc_half
+xa7n vss vcm in outn sel rda rst sinc_half
 .ends sinc_cell3
-
 .subckt sinc_bank vss vcm n0p n0n n1p n1n outp outn s0 s1 s2 s3 rda rdb rst
 xc0 vss vcm n0p n0n outp outn s0 rda rdb rst sinc_cell0
 xc1 vss vcm n1p n1n outp outn s1 rda rdb rst sinc_cell1
