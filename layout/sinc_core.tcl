@@ -180,6 +180,13 @@ foreach {cx bank cell side group} $halves {
         set middle [device $cx $top $width [dict get $gate_y $phase] [dict get $bus_y $name]]
     }
     rect m4 [expr {$cx - 0.2}] [expr {$middle - 0.2}] [expr {$cx + 0.2}] -13.6
+
+    # the schematic's name of the half, for probes
+    set key $bank$cell$side$group
+    dict incr count $key
+    set name xbank${bank}_xc${cell}_x[string tolower $group][expr {[dict get $count $key] - 1}]${side}_top
+    box [format %.3fum [expr {$cx - 0.2}]] -14.6um [format %.3fum [expr {$cx + 0.2}]] -14.2um
+    label $name c m4
 }
 
 # output hold capacitors, half the read capacitance, beside the array

@@ -1,0 +1,116 @@
+Drawn sinc² bank
+================
+
+The I-path ``sinc_core`` is drawn by ``layout/sinc_core.tcl``, a Magic script
+that ``make layout`` runs into ``build/layout`` (``sinc_core.mag``, its GDS and
+Magic's extraction ``sinc_core.ext``). Its configuration
+``signoff/sinc_core.toml`` checks DRC in the kit's KLayout decks, LVS against
+``spice/sinc_core.spice`` and extracts capacitance only. Once ``sinc_core`` has
+its layout in ``signoff/rio_sinc.toml``, every channel bench simulates that
+extraction.
+
+.. image:: sinc_core_layout.png
+
+Floorplan
+---------
+
+The 96 units of 100 fF (3 banks, 4 cells, 4 units, 2 sides) are drawn as 192
+halves of 5.72 um square (50 fF), in two rows of 96 columns at 8 um pitch,
+ringed by dummy halves whose top plates are tied to the bottom plates. The
+two halves of a unit sit in columns c and 95-c on opposite rows, point-symmetric
+about the array centre, so every coefficient group, every bank and every side
+has its centroid at the centre.
+
+Every half has its own node and its own three switches, at half a unit's size.
+Its top plate reaches its own TopMetal2 track through TopVia2; the track runs
+over both rows of its column and drops through TopVia2, TopVia1 and Via4 below
+the array to a Metal4 line that reaches the half's switches. Each column has
+two tracks and two switch slices 4 um apart, one for each row, and every half
+is drawn alike, so every node carries the same wiring (12.07 to 12.68 fF in
+the extraction, the spread coming from the edge columns). The halves of a group
+meet only on the output, through their read switches.
+
+Below the array are three rows of one-finger NMOS switches, each with its
+Metal3 gate lines above, its terminal lines below and a substrate tap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Width a half
+     - Gate lines
+     - Terminal lines
+   * - integrate
+     - 4 um
+     - ph0 to ph11 (bank b, cell k: ph[4b+k])
+     - n0p, n0n, n1p, n1n
+   * - read
+     - 2 um
+     - ph12 to ph14 (group A), ph15 to ph17 (group B)
+     - outp, outn
+   * - reset
+     - 1 um
+     - ph18 to ph20
+     - vcm
+
+All transistors are 0.13 um long. The output hold capacitors (23.04 um square,
+0.8 pF each) stand at the right end of the array and reach outp and outn
+through their own via stacks. Bottom plates are Metal5 strips, one a column,
+joined in the dummy rows and taken to the substrate taps at the left edge.
+Ports are labelled on the left ends of the Metal3 lines, and vss on the Metal5
+strip at the left edge.
+
+Unit assignment
+---------------
+
+For cell k of bank b, the near columns are c = 12k + 4b and c + 1 for side p
+and c + 2 and c + 3 for side n. The far columns are 95 - c and so on, with
+the rows of each column mirrored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Group A, B halves
+     - Near column c (bottom, top)
+     - Column c + 1 (bottom, top)
+   * - 0
+     - 2, 6
+     - A, B
+     - B, B
+   * - 1
+     - 4, 4
+     - A, A
+     - B, B
+   * - 2
+     - 6, 2
+     - A, A
+     - A, B
+   * - 3
+     - 8, 0
+     - A, A
+     - A, A
+
+Common centroid
+---------------
+
+The extraction has no gradient, so the centroid is judged from the drawing.
+``measure.centroid`` reads Magic's extraction of the built layout, finds each
+half unit by its read switch (to outp or outn) and its integrate switch, names
+its group from their gate lines, and prints the largest distance of any
+group's area centroid from the centroid of all 192 halves. The row
+``unit_centroid`` allows 0.5 um, half of what one half moved by one row does to
+the largest group (8 um over 8 halves). The drawn array gives 1.7e-13 um, 42
+groups and 192 halves (``python3 -m measure.centroid build/layout/sinc_core.ext``
+on the layout that ``make layout`` built from this script).
+
+The planted fault ``tests/faults/layout_unmirrored_column.patch`` writes one far
+column in the near column's row order instead of mirroring it. Wiring and
+capacitance are unchanged, so LVS and the bank bench pass, and the centroid
+figure reads 4 um.
+
+Checks
+------
+
+DRC (the kit's KLayout decks, density excepted) and LVS pass, and the area is
+66,615 um² (``signoff run signoff/sinc_core.toml --only drc,lvs,pex``).

@@ -1,0 +1,41 @@
+Wiring of the drawn sinc² bank
+==============================
+
+The first drawing kept the schematic's group nodes (``ap``, ``bp``, ``an``,
+``bn`` of every cell). Each unit was split into two halves placed
+point-symmetric about the array centre, in four rows of 48 columns, so the
+halves of a group sat in columns c and 47-c. A TopMetal2 track over each
+column took the group down to a routing channel of 42 Metal3 tracks at 0.8 um
+pitch, which joined the two columns of each group, and the group's switches
+stood under one of them. The layout was DRC clean and matched the schematic.
+
+Cause. The extracted wiring on the group nodes ran from 49 to 134 fF, mostly
+coupling between neighbouring channel tracks, and it grew with the span of the
+group's columns (0.2 fF per um) rather than with its unit count. A coefficient
+of one unit carried as much wiring as one of four. Referred to dec, the taps of
+bank 0 became 188, 303, 393, 475, 434, 302 and 173 fF against 100, 200, 300,
+400, 300, 200 and 100 fF, which predicts 25 dB of alias rejection. The bank
+bench on that extraction (with the switches drawn one finger a unit) printed
+33.1 dB at typical.
+
+Fix. Every half unit has its own node and its own three switches at half a
+unit's size (integrate 4u, read 2u, reset 1u), in the schematic
+(``sinc_half``) and in the layout. The halves of a group are joined only
+through their switches when they are read, so no wire crosses the array. Each
+half's plate reaches its own TopMetal2 track over both rows and drops straight
+to its switches, and every half is drawn alike. The extracted wiring is 12.07
+to 12.68 fF on every half node, the spread being the array's edge columns, and
+the bank bench printed 66.7 dB at typical.
+
+Cost. The extracted bank has 576 one-finger transistors against 126
+multi-finger instances in the schematic, and the bank bench takes about 8 CPU
+minutes at 50 ps steps, against 2 minutes for the schematic bank. The flat
+netlist has no group node: probes name one half, for example
+``v(xdut.xsinci.xbank0.xc0.xa0p.top)`` on the schematic and
+``v(xdut.xsinci.xbank0_xc0_xa0p_top)`` on the extraction, where each half's
+node carries its schematic name as a label.
+
+Smaller slips found by the checks: a Metal4 stub that stopped 50 nm short of
+its Via4 left every group open (LVS), and Via1 on a Metal1 stripe of 0.26 um
+with no endcap broke V1.c1 on 288 transistors until the stripe was lengthened
+by 50 nm.
