@@ -57,7 +57,9 @@ xdut 0 vcm n0p n0n n1p n1n outp outn
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10
 + ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 sinc_core
 
-.option xtrtol=7
+* ngspice cuts trtol to 1 wherever XSPICE devices are present; the bridges' edges are breakpoints already
+* KLU solves the extracted bank's 2,700 wiring capacitors about a fifth faster than the default solver
+.option xtrtol=7 klu
 
 .control
 * 80 LO periods less 150 ps: the record of 32 outputs, one a hop, ends at the end of a slot 3 or slot 1
