@@ -11,6 +11,9 @@ extraction.
 
 .. image:: sinc_core_layout.png
 
+The picture is written by ``python3 layout/picture.py`` from the GDS that
+``make layout`` builds, with the kit's layer colours.
+
 Floorplan
 ---------
 
@@ -57,8 +60,18 @@ All transistors are 0.13 um long. The output hold capacitors (23.04 um square,
 0.8 pF each) stand at the right end of the array and reach outp and outn
 through their own via stacks. Bottom plates are Metal5 strips, one a column,
 joined in the dummy rows and taken to the substrate taps at the left edge.
-Ports are labelled on the left ends of the Metal3 lines, and vss on the Metal5
-strip at the left edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Label
+   * - vss
+     - Metal5 strip at the left edge
+   * - vcm, n0p, n0n, n1p, n1n, outp, outn
+     - left end of the Metal3 terminal line
+   * - ph0 to ph20
+     - left end of the Metal3 gate line
 
 Unit assignment
 ---------------

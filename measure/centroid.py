@@ -119,13 +119,34 @@ def read_units(path):
     return dict(units)
 
 
+def netlist_halves(path):
+    """Number of cap_cmim in a SPICE netlist whose top plate is a half unit's node."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise DataError(f"{path}: cannot read ({error.strerror or error})") from error
+    count = 0
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 3 and fields[0][:1] in "xX" and "cap_cmim" in fields and fields[1] not in SKIPPED_TOPS:
+            count += 1
+    return count
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(prog=PROG, description="Largest centroid offset of a coefficient group, in um.")
     arguments.add_argument("ext", help="Magic's flat extraction of sinc_core (.ext)")
+    arguments.add_argument("--netlist", help="the extracted netlist, which must hold as many half units")
     options = arguments.parse_args(argv)
 
     def body():
         units = read_units(options.ext)
+        if options.netlist:
+            found = sum(len(pieces) for pieces in units.values())
+            expected = netlist_halves(options.netlist)
+            if found != expected:
+                raise DataError(f"{options.ext} holds {found} half units and {options.netlist} {expected}: "
+                                "the extraction is not of this layout")
         offsets = centroid_offsets(units)
         return format_figures({
             "offset_um": max(offsets.values()),

@@ -125,3 +125,24 @@ def test_garbled_ext_fails(tmp_path, text):
 
 def test_absent_file_fails(tmp_path):
     assert run_ext(tmp_path / "absent.ext").returncode != 0
+
+
+def test_netlist_must_hold_the_same_halves(tmp_path):
+    path = write_ext(tmp_path / "centred.ext", [
+        half(1, 0, 0, 6, 13), half(2, 18, 18, 6, 13), half(3, 0, 18, 6, 16), half(4, 18, 0, 6, 16)])
+    netlist = tmp_path / "sinc_core.spice"
+    caps = "".join(f"X{n} a_{n}# vss cap_cmim l=5.72u w=5.72u\n" for n in range(1, 5))
+    netlist.write_text(".subckt sinc_core vss outp\n" + caps + "X9 vss vss cap_cmim l=5.72u w=5.72u\n"
+                       "X10 outp vss cap_cmim l=23.04u w=23.04u\n.ends\n")
+    result = subprocess.run([sys.executable, "-m", "measure.centroid", str(path), "--netlist", str(netlist)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "half_units = 4\n" in result.stdout
+
+    # one half more in the netlist than in the extraction, or no netlist at all
+    netlist.write_text(caps + "X5 a_5# vss cap_cmim l=5.72u w=5.72u\n")
+    for extra in ([str(netlist)], [str(tmp_path / "absent.spice")]):
+        result = subprocess.run([sys.executable, "-m", "measure.centroid", str(path), "--netlist", *extra],
+                                cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode != 0
+        assert result.stdout == ""
