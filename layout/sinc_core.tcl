@@ -184,7 +184,8 @@ foreach {cx bank cell side group} $halves {
     # the schematic's name of the half, for probes
     set key $bank$cell$side$group
     dict incr count $key
-    set name xbank${bank}_xc${cell}_x[string tolower $group][expr {[dict get $count $key] - 1}]${side}_top
+    set index [expr {[dict get $count $key] - 1}]
+    set name xbank${bank}_xc${cell}_[string tolower $group]$side[expr {$index ? $index : ""}]
     box [format %.3fum [expr {$cx - 0.2}]] -14.6um [format %.3fum [expr {$cx + 0.2}]] -14.2um
     label $name c m4
 }
