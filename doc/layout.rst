@@ -5,9 +5,10 @@ The I-path ``sinc_core`` is drawn by ``layout/sinc_core.tcl``, a Magic script
 that ``make layout`` runs into ``build/layout`` (``sinc_core.mag``, its GDS and
 Magic's extraction ``sinc_core.ext``). Its configuration
 ``signoff/sinc_core.toml`` checks DRC in the kit's KLayout decks, LVS against
-``spice/sinc_core.spice`` and extracts capacitance only. Once ``sinc_core`` has
-its layout in ``signoff/rio_sinc.toml``, every channel bench simulates that
-extraction.
+``spice/sinc_core.spice`` and extracts capacitance only. The channel
+configuration ``signoff/rio_sinc.toml`` still simulates the schematic bank,
+because the whole-channel run at typical with both paths on the extraction had
+not finished after its 60 minutes.
 
 .. image:: sinc_core_layout.png
 
@@ -25,13 +26,17 @@ about the array centre, so every coefficient group, every bank and every side
 has its centroid at the centre.
 
 Every half has its own node and its own three switches, at half a unit's size.
-Its top plate reaches its own TopMetal2 track through TopVia2; the track runs
+The top plate reaches its own TopMetal2 track through TopVia2. The track runs
 over both rows of its column and drops through TopVia2, TopVia1 and Via4 below
 the array to a Metal4 line that reaches the half's switches. Each column has
 two tracks and two switch slices 4 um apart, one for each row, and every half
 is drawn alike, so every node carries the same wiring (12.07 to 12.68 fF in
 the extraction, the spread coming from the edge columns). The halves of a group
 meet only on the output, through their read switches.
+
+The first half of a group keeps the group's node name (``ap``, ``bp``, ``an``,
+``bn``) and the others are numbered (``ap1``, ``ap2``), in the schematic and as
+labels in the layout, so the extraction names them ``xbank0_xc0_ap`` and so on.
 
 Below the array are three rows of one-finger NMOS switches, each with its
 Metal3 gate lines above, its terminal lines below and a substrate tap:

@@ -28,12 +28,16 @@ to 12.68 fF on every half node, the spread being the array's edge columns, and
 the bank bench printed 66.7 dB at typical.
 
 Cost. The extracted bank has 576 one-finger transistors against 126
-multi-finger instances in the schematic, and the bank bench takes about 8 CPU
-minutes at 50 ps steps, against 2 minutes for the schematic bank. The flat
-netlist has no group node: probes name one half, for example
-``v(xdut.xsinci.xbank0.xc0.xa0p.top)`` on the schematic and
-``v(xdut.xsinci.xbank0_xc0_xa0p_top)`` on the extraction, where each half's
-node carries its schematic name as a label.
+multi-finger instances in the schematic. The bank bench takes about 6 to 8 CPU
+minutes a corner at 50 ps steps on the shared machine, against 2 minutes for
+the schematic bank, and the whole-channel run at typical with both paths on
+the extraction had not finished after its 60 minutes, against about 21 minutes
+on the schematic. The channel configuration therefore still simulates the
+schematic bank. The first half of every group keeps the group's node name, so
+``v(xdut.xsinci.xbank0.xc0.ap)`` still exists on the schematic and
+``v(xdut.xsinci.xbank0_xc0_ap)`` on the extraction. It is one half of the group
+only: the other halves are ``ap1``, ``ap2`` and so on, and a bench that charges a
+cell with ``.ic`` must set every half.
 
 Smaller slips found by the checks: a Metal4 stub that stopped 50 nm short of
 its Via4 left every group open (LVS), and Via1 on a Metal1 stripe of 0.26 um
