@@ -130,5 +130,44 @@ figure reads 4 um.
 Checks
 ------
 
-DRC (the kit's KLayout decks, density excepted) and LVS pass, and the area is
-66,615 um² (``signoff run signoff/sinc_core.toml --only drc,lvs,pex``).
+``signoff run signoff/sinc_core.toml`` ends SIGNOFF PASS: DRC in the kit's
+KLayout decks (density excepted) and LVS pass, the extraction is capacitance
+only, the area is 66,615 um², and the planted fault is caught by
+``unit_centroid``. The bank bench (``benches/bank.sp``) drives the extracted
+bank's sampling nodes with held samples of two tones of 50 mV differential peak
+through about 300 ohm of rppd, clocks it from the sequencer RTL through the
+phase drivers, and takes a 32-sample FFT of the held output. Figures of that
+run, on the extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Alias rejection (dB)
+     - In-channel gain (dB)
+     - Wall time of the run (s)
+   * - typical
+     - 66.7
+     - -0.77
+     - 360
+   * - slow_cold
+     - 56.4
+     - -0.75
+     - 394
+   * - slow_hot
+     - 55.4
+     - -0.81
+     - 364
+   * - fast_cold
+     - 60.4
+     - -0.78
+     - 393
+   * - fast_hot
+     - 60.0
+     - -0.85
+     - 401
+
+The row ``bank_alias_rejection`` needs 40 dB. The schematic bank, with no
+wiring, gave 62.4 dB at typical in a scratch copy of the same deck. Each run
+takes about 6 to 7 minutes of one core on the shared machine, against the
+3 minutes budgeted for this bench.
