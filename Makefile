@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all deps build layout channel impulse test clean
+.PHONY: all deps build layout channel impulse skew crossed compression test clean
 
 all: build
 
@@ -27,6 +27,35 @@ channel: deps build
 # sinc^2 coefficients referred to dec, recorded in doc/impulse_response.rst
 impulse: deps build
 	$(SIGNOFF) sim signoff/rio_sinc.toml impulse --corner typical
+
+# settle-length runs at every corner with lo_qp 100 ps early and late: bank 0 must see
+# its four windows, as with exact LO phases, or the ring has not loaded in step.
+# One --at value a call, because signoff runs a call's values side by side.
+SKEW_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+SKEW_DELAYS := -100p 100p
+
+skew: deps build
+	@mkdir -p build/skew
+	@rm -f build/skew/*.log
+	@for corner in $(SKEW_CORNERS); do for delay in $(SKEW_DELAYS); do \
+	  $(SIGNOFF) sim signoff/rio_sinc.toml settle --corner $$corner --at lo_qp_skew=$$delay \
+	    > build/skew/$$corner$$delay.log 2>&1; \
+	  grep '^settle ' build/skew/$$corner$$delay.log; \
+	done; done
+	@test $$(cat build/skew/*.log | grep -c '^settle .*windows=4$$') -eq 10
+
+# each block's short benches at the crossings of benches/crossed_corners.toml, then the
+# channel at the crossings of least and most predicted gain; recorded in doc/crossed_corners.rst
+CROSSED_BENCHES := match,noise,stability,startup,lnta_terms,settle
+
+crossed: deps build
+	$(PYTHON) -m measure.crossed --benches $(CROSSED_BENCHES) --extremes lnta_terms.predicted_gain_db \
+	  --jobs 4 --out doc/crossed_corners.rst
+
+# gain against input level at typical and slow_cold, recorded in doc/compression.rst
+compression: deps build
+	$(PYTHON) -m measure.compression --corners typical,slow_cold --levels=-40,-30,-25,-20,-15 \
+	  --jobs 8 --out doc/compression.rst
 
 test: deps build
 	$(PYTHON) -m pytest -q tests

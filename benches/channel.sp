@@ -1,4 +1,4 @@
-rio-sinc whole channel: two tones at -40 dBm, sequencer RTL through d_cosim
+rio-sinc whole channel: two tones at -40 dBm (pin_dbm), sequencer RTL through d_cosim
 
 .include spice/bias.spice
 .include spice/lnta.spice
@@ -12,8 +12,9 @@ rio-sinc whole channel: two tones at -40 dBm, sequencer RTL through d_cosim
 
 .param fc=433.92e6
 .param tlo={1/fc}
-* -40 dBm available from 50 ohm is 6.325 mV peak of emf per tone
-.param emf=6.3246e-3
+* available power per tone from 50 ohm; -40 dBm is 6.325 mV peak of emf
+.param pin_dbm=-40
+.param emf={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 .param f_wanted=437.31e6
 .param f_alias=657.66e6
 
@@ -66,13 +67,19 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 * the bridges' edges are breakpoints already, so the analog default is kept
 .option xtrtol=7
 
+* The LO and phase edges set breakpoints and truncation error sets the step between them, so no
+* step cap: a 10 ps cap doubled the time points. reltol 2e-3 saves a further quarter of the
+* Newton iterations. Against the old settings at typical, gain moved 0.05 dB and rejection 0.6 dB.
+.option reltol=2e-3
+
 .control
 * 150 LO periods less 150 ps: the record ends 150 ps before an I+ window opens, at the end of slot 3 or slot 1 of a hop;
 * both lie after that hop's read, so every sample is a held output
 save v(xdut.filt_ip) v(xdut.filt_in) v(xdut.filt_qp) v(xdut.filt_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vdd)
 save @n.xdut.xbufip.xsrc.nsg13_lv_pmos[vdss] @n.xdut.xbufin.xsrc.nsg13_lv_pmos[vdss]
 save @n.xdut.xbufqp.xsrc.nsg13_lv_pmos[vdss] @n.xdut.xbufqn.xsrc.nsg13_lv_pmos[vdss]
-tran 10p 345.53584n 0 10p
+tran 10p 345.53584n 0 1n
+rusage all
 let m_ip = v(vdd) - v(out_ip) - @n.xdut.xbufip.xsrc.nsg13_lv_pmos[vdss]
 let m_in = v(vdd) - v(out_in) - @n.xdut.xbufin.xsrc.nsg13_lv_pmos[vdss]
 let m_qp = v(vdd) - v(out_qp) - @n.xdut.xbufqp.xsrc.nsg13_lv_pmos[vdss]
