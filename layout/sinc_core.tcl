@@ -25,8 +25,8 @@ proc capacitor {x y size {contact 1.0}} {
 }
 
 # half units, two rows of 96 columns: the two halves of a unit sit in columns c and 95-c on opposite
-# rows, point-symmetric about the array centre, so every group centres on the array. Each half has
-# its own node and switches, and every node is drawn alike, so no wire joins halves across the array.
+# rows, point-symmetric about the array centre, so every group centres on the array. The halves of a
+# group meet on the group's own bus below the array, and every bus spans the whole array width.
 set pitch 8.0
 set half 5.72
 set columns 96
@@ -81,6 +81,7 @@ for {set x -4.31} {$x < $ring} {set x [expr {$x + 16}]} {
 # real halves: top plate, TopVia2 to the half's own TopMetal2 track, which runs over both rows
 # and down to a TopVia2, TopVia1 and Via4 stack below the array
 set pair 0
+set halves {}
 foreach entry $placement {
     lassign $entry bank cell side near far
     foreach j [list $pair [expr {$columns - 1 - $pair}]] pattern [list $near $far] {
@@ -103,20 +104,52 @@ foreach entry $placement {
     incr pair
 }
 
-# switch rows: gate buses, devices, terminal buses, substrate tap
+set lanes [dict create]
+set slots [dict create]
+set taken [dict create]
+
+# group buses, one per group and side, Metal3 across the whole array at a wide pitch to keep the
+# coupling between groups small
 set left -2.0
 set right [expr {$columns * $pitch}]
+set lane 2.0
+set bus_top -15.5
+set groups {}
+foreach {track bank cell side group} $halves {
+    set key $bank$cell$side$group
+    if {![dict exists $lanes $key]} {
+        dict set lanes $key [expr {$bus_top - $lane * [dict size $lanes]}]
+        lappend groups $key
+    }
+}
+
+foreach key $groups {
+    set y [dict get $lanes $key]
+    rect m3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    lassign [split $key ""] bank cell side group
+    box [format %.3fum $left] [format %.3fum [expr {$y - 0.15}]] [format %.3fum [expr {$left + 1.0}]] [format %.3fum [expr {$y + 0.15}]]
+    label xbank${bank}_xc${cell}_[string tolower $group]$side c m3
+}
+
+# every half drops from its via stack to its own bus
+foreach {track bank cell side group} $halves {
+    set y [dict get $lanes $bank$cell$side$group]
+    rect m4 [expr {$track - 0.2}] [expr {$y - 0.2}] [expr {$track + 0.2}] -13.6
+    rect via3 [expr {$track - 0.1}] [expr {$y - 0.1}] [expr {$track + 0.1}] [expr {$y + 0.1}]
+}
+
+# switch rows: gate buses, devices, terminal buses, substrate tap
 set terminals {integrate {n0p n0n n1p n1n} read {outp outn} reset {vcm}}
 set gates {integrate 12 read 6 reset 3}
 set first {integrate 0 read 12 reset 18}
-set widths {integrate 4.0 read 2.0 reset 1.0}
+set widths {integrate 8.0 read 4.0 reset 2.0}
 set spacing 0.8
 
 set rowlist {}
-set bus -16.0
+set bus [expr {$bus_top - $lane * [llength $groups] - 0.5}]
 foreach kind {integrate read reset} {
-    set top [expr {$bus - $spacing * ([dict get $gates $kind] - 1) - 1.55}]
-    set terminal [expr {$top - [dict get $widths $kind] - 1.0}]
+    set top [expr {$bus - $spacing * ([dict get $gates $kind] - 1) - 2.0}]
+    set terminal [expr {$top - 4 * [dict get $widths $kind] - 1.0}]
     set tap [expr {$terminal - $spacing * ([llength [dict get $terminals $kind]] - 1) - 1.2}]
     lappend rowlist $kind $top [dict get $widths $kind]
 
@@ -133,6 +166,11 @@ foreach kind {integrate read reset} {
         dict set bus_y $name $y
         incr t
     }
+    # a second tap above the row keeps the widest switches within the 20 um latch-up reach
+    rect ptap -7.46 [expr {$top + 1.0}] $right [expr {$top + 1.6}]
+    rect ptapc -7.3 [expr {$top + 1.15}] [expr {$right - 0.15}] [expr {$top + 1.45}]
+    rect m1 -7.46 [expr {$top + 1.1}] $right [expr {$top + 1.5}]
+
     rect ptap -7.46 $tap $right [expr {$tap + 0.6}]
     rect ptapc -7.3 [expr {$tap + 0.15}] [expr {$right - 0.15}] [expr {$tap + 0.45}]
     rect m1 -7.46 [expr {$tap + 0.1}] $right [expr {$tap + 0.5}]
@@ -140,7 +178,7 @@ foreach kind {integrate read reset} {
 }
 set floor $tap
 
-# one-finger switch: the half's node on the right contact at cx, the terminal on the left
+# one-finger switch: the group's node on the right contact at cx, the terminal on the left
 proc device {cx top width gate terminal} {
     set bottom [expr {$top - $width}]
     set middle [expr {$bottom + $width / 2.0}]
@@ -171,23 +209,30 @@ proc device {cx top width gate terminal} {
     return $middle
 }
 
-# each half's switches under its own track
-foreach {cx bank cell side group} $halves {
+# each group's three switches once, in the middle of the first free column that holds one of its halves
+foreach {track bank cell side group} $halves {
+    set column [expr {int(floor($track / $pitch))}]
+    set key $bank$cell$side$group
+    if {[dict exists $slots $key] || [dict exists $taken $column]} {
+        continue
+    }
+    dict set slots $key $column
+    dict set taken $column 1
+}
+
+foreach key $groups {
+    lassign [split $key ""] bank cell side group
+    set cx [expr {[dict get $slots $key] * $pitch + 4.0}]
+    set units [expr {$group eq "A" ? $cell + 1 : 3 - $cell}]
     set phases [list ph[expr {4 * $bank + $cell}] \
         ph[expr {$group eq "A" ? 12 + $bank : 15 + $bank}] ph[expr {18 + $bank}]]
     set ends [list n[expr {$cell % 2}]$side out$side vcm]
     foreach {kind top width} $rowlist phase $phases name $ends {
-        set middle [device $cx $top $width [dict get $gate_y $phase] [dict get $bus_y $name]]
+        set middle [device $cx $top [expr {$width * $units}] [dict get $gate_y $phase] [dict get $bus_y $name]]
     }
-    rect m4 [expr {$cx - 0.2}] [expr {$middle - 0.2}] [expr {$cx + 0.2}] -13.6
-
-    # the schematic's name of the half, for probes
-    set key $bank$cell$side$group
-    dict incr count $key
-    set index [expr {[dict get $count $key] - 1}]
-    set name xbank${bank}_xc${cell}_[string tolower $group]$side[expr {$index ? $index : ""}]
-    box [format %.3fum [expr {$cx - 0.2}]] -14.6um [format %.3fum [expr {$cx + 0.2}]] -14.2um
-    label $name c m4
+    set y [dict get $lanes $key]
+    rect m4 [expr {$cx - 0.2}] [expr {$middle - 0.2}] [expr {$cx + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$cx - 0.1}] [expr {$y - 0.1}] [expr {$cx + 0.1}] [expr {$y + 0.1}]
 }
 
 # output hold capacitors, half the read capacitance, beside the array

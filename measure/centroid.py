@@ -2,8 +2,9 @@
 
 Capacitance-only extraction sees no gradient, so the common centroid is judged
 from the drawn positions, read from Magic's extraction of the layout (.ext).
-A half unit is a cap_cmim whose top plate node has one read switch to outp or
-outn and one integrate switch to a sampling node. Its read gate names the bank
+A half unit is a cap_cmim on its group's node, which all the group's halves
+share and which has one read switch to outp or outn and one integrate switch
+to a sampling node. Its read gate names the bank
 and the group (ph12 to ph14 read group A of banks 0 to 2, ph15 to ph17 group B),
 its integrate gate the cell (ph[4 bank + cell]), and its read terminal the side.
 Dummy units (top plate on vss) and the output hold capacitors are left out.

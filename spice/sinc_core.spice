@@ -1,98 +1,154 @@
 * sinc_core: one path's sinc^2 charge-division array, M = 4, three interleaved banks
 * cell k holds k+1 units in group A and 3-k in group B; units are 100 fF cap_cmim
 
-* half unit: 50 fF and its own switches, half a unit's size each
-* every unit is two halves on opposite sides of the array centre, and each half keeps its own node
-* so that no wire joins halves across the array and every coefficient is a count of like nodes;
-* the first half of a group keeps the group's name (ap, bp, an, bn), the others are numbered
-.subckt sinc_half top vss vcm in out sel rd rst
-xc top vss cap_cmim w=5.72u l=5.72u
-* integrate, 8u a unit so every group settles with one time constant
-xs in sel top vss sg13_lv_nmos w=4u l=0.13u ng=1
-* read, 4u a unit
-xr top rd out vss sg13_lv_nmos w=2u l=0.13u ng=1
-* reset to vcm, 2u a unit
-xz top rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
-.ends sinc_half
+* every unit is drawn as two 50 fF halves on opposite sides of the array centre, each its own
+* instance on the group's node; each group has one switch of each kind at the group's total width,
+* one finger, so the extraction holds one device per switch (ng=1 keeps the schematic alike)
 
 .subckt sinc_cell0 vss vcm ip in outp outn sel rda rdb rst
 * group A: 1 unit (coefficient 1), group B: 3 units
-xa0p ap vss vcm ip outp sel rda rst sinc_half
-xa1p ap1 vss vcm ip outp sel rda rst sinc_half
-xb0p bp vss vcm ip outp sel rdb rst sinc_half
-xb1p bp1 vss vcm ip outp sel rdb rst sinc_half
-xb2p bp2 vss vcm ip outp sel rdb rst sinc_half
-xb3p bp3 vss vcm ip outp sel rdb rst sinc_half
-xb4p bp4 vss vcm ip outp sel rdb rst sinc_half
-xb5p bp5 vss vcm ip outp sel rdb rst sinc_half
-xa0n an vss vcm in outn sel rda rst sinc_half
-xa1n an1 vss vcm in outn sel rda rst sinc_half
-xb0n bn vss vcm in outn sel rdb rst sinc_half
-xb1n bn1 vss vcm in outn sel rdb rst sinc_half
-xb2n bn2 vss vcm in outn sel rdb rst sinc_half
-xb3n bn3 vss vcm in outn sel rdb rst sinc_half
-xb4n bn4 vss vcm in outn sel rdb rst sinc_half
-xb5n bn5 vss vcm in outn sel rdb rst sinc_half
+xca0p ap vss cap_cmim w=5.72u l=5.72u
+xca1p ap vss cap_cmim w=5.72u l=5.72u
+xcb0p bp vss cap_cmim w=5.72u l=5.72u
+xcb1p bp vss cap_cmim w=5.72u l=5.72u
+xcb2p bp vss cap_cmim w=5.72u l=5.72u
+xcb3p bp vss cap_cmim w=5.72u l=5.72u
+xcb4p bp vss cap_cmim w=5.72u l=5.72u
+xcb5p bp vss cap_cmim w=5.72u l=5.72u
+xca0n an vss cap_cmim w=5.72u l=5.72u
+xca1n an vss cap_cmim w=5.72u l=5.72u
+xcb0n bn vss cap_cmim w=5.72u l=5.72u
+xcb1n bn vss cap_cmim w=5.72u l=5.72u
+xcb2n bn vss cap_cmim w=5.72u l=5.72u
+xcb3n bn vss cap_cmim w=5.72u l=5.72u
+xcb4n bn vss cap_cmim w=5.72u l=5.72u
+xcb5n bn vss cap_cmim w=5.72u l=5.72u
+
+* integrate, 8u a unit so every group settles with one time constant
+xsap ip sel ap vss sg13_lv_nmos w=8u l=0.13u ng=1
+xsbp ip sel bp vss sg13_lv_nmos w=24u l=0.13u ng=1
+xsan in sel an vss sg13_lv_nmos w=8u l=0.13u ng=1
+xsbn in sel bn vss sg13_lv_nmos w=24u l=0.13u ng=1
+
+* read, 4u a unit
+xrap ap rda outp vss sg13_lv_nmos w=4u l=0.13u ng=1
+xrbp bp rdb outp vss sg13_lv_nmos w=12u l=0.13u ng=1
+xran an rda outn vss sg13_lv_nmos w=4u l=0.13u ng=1
+xrbn bn rdb outn vss sg13_lv_nmos w=12u l=0.13u ng=1
+
+* reset to vcm, 2u a unit
+xzap ap rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
+xzbp bp rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
+xzan an rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
+xzbn bn rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
 .ends sinc_cell0
 
 .subckt sinc_cell1 vss vcm ip in outp outn sel rda rdb rst
 * group A: 2 units (coefficient 2), group B: 2 units
-xa0p ap vss vcm ip outp sel rda rst sinc_half
-xa1p ap1 vss vcm ip outp sel rda rst sinc_half
-xa2p ap2 vss vcm ip outp sel rda rst sinc_half
-xa3p ap3 vss vcm ip outp sel rda rst sinc_half
-xb0p bp vss vcm ip outp sel rdb rst sinc_half
-xb1p bp1 vss vcm ip outp sel rdb rst sinc_half
-xb2p bp2 vss vcm ip outp sel rdb rst sinc_half
-xb3p bp3 vss vcm ip outp sel rdb rst sinc_half
-xa0n an vss vcm in outn sel rda rst sinc_half
-xa1n an1 vss vcm in outn sel rda rst sinc_half
-xa2n an2 vss vcm in outn sel rda rst sinc_half
-xa3n an3 vss vcm in outn sel rda rst sinc_half
-xb0n bn vss vcm in outn sel rdb rst sinc_half
-xb1n bn1 vss vcm in outn sel rdb rst sinc_half
-xb2n bn2 vss vcm in outn sel rdb rst sinc_half
-xb3n bn3 vss vcm in outn sel rdb rst sinc_half
+xca0p ap vss cap_cmim w=5.72u l=5.72u
+xca1p ap vss cap_cmim w=5.72u l=5.72u
+xca2p ap vss cap_cmim w=5.72u l=5.72u
+xca3p ap vss cap_cmim w=5.72u l=5.72u
+xcb0p bp vss cap_cmim w=5.72u l=5.72u
+xcb1p bp vss cap_cmim w=5.72u l=5.72u
+xcb2p bp vss cap_cmim w=5.72u l=5.72u
+xcb3p bp vss cap_cmim w=5.72u l=5.72u
+xca0n an vss cap_cmim w=5.72u l=5.72u
+xca1n an vss cap_cmim w=5.72u l=5.72u
+xca2n an vss cap_cmim w=5.72u l=5.72u
+xca3n an vss cap_cmim w=5.72u l=5.72u
+xcb0n bn vss cap_cmim w=5.72u l=5.72u
+xcb1n bn vss cap_cmim w=5.72u l=5.72u
+xcb2n bn vss cap_cmim w=5.72u l=5.72u
+xcb3n bn vss cap_cmim w=5.72u l=5.72u
+
+* integrate, 8u a unit so every group settles with one time constant
+xsap ip sel ap vss sg13_lv_nmos w=16u l=0.13u ng=1
+xsbp ip sel bp vss sg13_lv_nmos w=16u l=0.13u ng=1
+xsan in sel an vss sg13_lv_nmos w=16u l=0.13u ng=1
+xsbn in sel bn vss sg13_lv_nmos w=16u l=0.13u ng=1
+
+* read, 4u a unit
+xrap ap rda outp vss sg13_lv_nmos w=8u l=0.13u ng=1
+xrbp bp rdb outp vss sg13_lv_nmos w=8u l=0.13u ng=1
+xran an rda outn vss sg13_lv_nmos w=8u l=0.13u ng=1
+xrbn bn rdb outn vss sg13_lv_nmos w=8u l=0.13u ng=1
+
+* reset to vcm, 2u a unit
+xzap ap rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
+xzbp bp rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
+xzan an rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
+xzbn bn rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
 .ends sinc_cell1
 
 .subckt sinc_cell2 vss vcm ip in outp outn sel rda rdb rst
 * group A: 3 units (coefficient 3), group B: 1 unit
-xa0p ap vss vcm ip outp sel rda rst sinc_half
-xa1p ap1 vss vcm ip outp sel rda rst sinc_half
-xa2p ap2 vss vcm ip outp sel rda rst sinc_half
-xa3p ap3 vss vcm ip outp sel rda rst sinc_half
-xa4p ap4 vss vcm ip outp sel rda rst sinc_half
-xa5p ap5 vss vcm ip outp sel rda rst sinc_half
-xb0p bp vss vcm ip outp sel rdb rst sinc_half
-xb1p bp1 vss vcm ip outp sel rdb rst sinc_half
-xa0n an vss vcm in outn sel rda rst sinc_half
-xa1n an1 vss vcm in outn sel rda rst sinc_half
-xa2n an2 vss vcm in outn sel rda rst sinc_half
-xa3n an3 vss vcm in outn sel rda rst sinc_half
-xa4n an4 vss vcm in outn sel rda rst sinc_half
-xa5n an5 vss vcm in outn sel rda rst sinc_half
-xb0n bn vss vcm in outn sel rdb rst sinc_half
-xb1n bn1 vss vcm in outn sel rdb rst sinc_half
+xca0p ap vss cap_cmim w=5.72u l=5.72u
+xca1p ap vss cap_cmim w=5.72u l=5.72u
+xca2p ap vss cap_cmim w=5.72u l=5.72u
+xca3p ap vss cap_cmim w=5.72u l=5.72u
+xca4p ap vss cap_cmim w=5.72u l=5.72u
+xca5p ap vss cap_cmim w=5.72u l=5.72u
+xcb0p bp vss cap_cmim w=5.72u l=5.72u
+xcb1p bp vss cap_cmim w=5.72u l=5.72u
+xca0n an vss cap_cmim w=5.72u l=5.72u
+xca1n an vss cap_cmim w=5.72u l=5.72u
+xca2n an vss cap_cmim w=5.72u l=5.72u
+xca3n an vss cap_cmim w=5.72u l=5.72u
+xca4n an vss cap_cmim w=5.72u l=5.72u
+xca5n an vss cap_cmim w=5.72u l=5.72u
+xcb0n bn vss cap_cmim w=5.72u l=5.72u
+xcb1n bn vss cap_cmim w=5.72u l=5.72u
+
+* integrate, 8u a unit so every group settles with one time constant
+xsap ip sel ap vss sg13_lv_nmos w=24u l=0.13u ng=1
+xsbp ip sel bp vss sg13_lv_nmos w=8u l=0.13u ng=1
+xsan in sel an vss sg13_lv_nmos w=24u l=0.13u ng=1
+xsbn in sel bn vss sg13_lv_nmos w=8u l=0.13u ng=1
+
+* read, 4u a unit
+xrap ap rda outp vss sg13_lv_nmos w=12u l=0.13u ng=1
+xrbp bp rdb outp vss sg13_lv_nmos w=4u l=0.13u ng=1
+xran an rda outn vss sg13_lv_nmos w=12u l=0.13u ng=1
+xrbn bn rdb outn vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* reset to vcm, 2u a unit
+xzap ap rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
+xzbp bp rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
+xzan an rst vcm vss sg13_lv_nmos w=6u l=0.13u ng=1
+xzbn bn rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends sinc_cell2
 
 .subckt sinc_cell3 vss vcm ip in outp outn sel rda rdb rst
 * group A: 4 units (coefficient 4), group B: 0 units
-xa0p ap vss vcm ip outp sel rda rst sinc_half
-xa1p ap1 vss vcm ip outp sel rda rst sinc_half
-xa2p ap2 vss vcm ip outp sel rda rst sinc_half
-xa3p ap3 vss vcm ip outp sel rda rst sinc_half
-xa4p ap4 vss vcm ip outp sel rda rst sinc_half
-xa5p ap5 vss vcm ip outp sel rda rst sinc_half
-xa6p ap6 vss vcm ip outp sel rda rst sinc_half
-xa7p ap7 vss vcm ip outp sel rda rst sinc_half
-xa0n an vss vcm in outn sel rda rst sinc_half
-xa1n an1 vss vcm in outn sel rda rst sinc_half
-xa2n an2 vss vcm in outn sel rda rst sinc_half
-xa3n an3 vss vcm in outn sel rda rst sinc_half
-xa4n an4 vss vcm in outn sel rda rst sinc_half
-xa5n an5 vss vcm in outn sel rda rst sinc_half
-xa6n an6 vss vcm in outn sel rda rst sinc_half
-xa7n an7 vss vcm in outn sel rda rst sinc_half
+xca0p ap vss cap_cmim w=5.72u l=5.72u
+xca1p ap vss cap_cmim w=5.72u l=5.72u
+xca2p ap vss cap_cmim w=5.72u l=5.72u
+xca3p ap vss cap_cmim w=5.72u l=5.72u
+xca4p ap vss cap_cmim w=5.72u l=5.72u
+xca5p ap vss cap_cmim w=5.72u l=5.72u
+xca6p ap vss cap_cmim w=5.72u l=5.72u
+xca7p ap vss cap_cmim w=5.72u l=5.72u
+xca0n an vss cap_cmim w=5.72u l=5.72u
+xca1n an vss cap_cmim w=5.72u l=5.72u
+xca2n an vss cap_cmim w=5.72u l=5.72u
+xca3n an vss cap_cmim w=5.72u l=5.72u
+xca4n an vss cap_cmim w=5.72u l=5.72u
+xca5n an vss cap_cmim w=5.72u l=5.72u
+xca6n an vss cap_cmim w=5.72u l=5.72u
+xca7n an vss cap_cmim w=5.72u l=5.72u
+
+* integrate, 8u a unit so every group settles with one time constant
+xsap ip sel ap vss sg13_lv_nmos w=32u l=0.13u ng=1
+xsan in sel an vss sg13_lv_nmos w=32u l=0.13u ng=1
+
+* read, 4u a unit
+xrap ap rda outp vss sg13_lv_nmos w=16u l=0.13u ng=1
+xran an rda outn vss sg13_lv_nmos w=16u l=0.13u ng=1
+
+* reset to vcm, 2u a unit
+xzap ap rst vcm vss sg13_lv_nmos w=8u l=0.13u ng=1
+xzan an rst vcm vss sg13_lv_nmos w=8u l=0.13u ng=1
 .ends sinc_cell3
 .subckt sinc_bank vss vcm n0p n0n n1p n1n outp outn s0 s1 s2 s3 rda rdb rst
 xc0 vss vcm n0p n0n outp outn s0 rda rdb rst sinc_cell0

@@ -89,6 +89,40 @@ def test_ext_groups_from_the_switches(tmp_path):
     assert "half_units = 4\n" in result.stdout
 
 
+def group(node, positions, select, read, side="p"):
+    # halves on one shared group node, 2 x 2 um each, with the group's one set of switches
+    top = f"{node}#"
+    caps = "".join(f'device csubckt cap_cmim {x * 200} {y * 200} {x * 200 + 1} {y * 200 + 1} w=400 l=400 '
+                   f'"None" "{top}" 1600 0 "vss" 0 1,1\n' for x, y in positions)
+    return (caps +
+            f'device msubckt sg13_lv_nmos 0 0 1 1 l=26 w=3200 "vss" "ph{select}" 52 0 "n0{side}" 800 1,1 "{top}" 800 1,1\n'
+            f'device msubckt sg13_lv_nmos 0 0 1 1 l=26 w=1600 "vss" "ph{read}" 52 0 "{top}" 400 1,1 "out{side}" 400 1,1\n'
+            f'device msubckt sg13_lv_nmos 0 0 1 1 l=26 w=800 "vss" "ph18" 52 0 "vcm" 200 1,1 "{top}" 200 1,1\n')
+
+
+def test_ext_shared_group_nodes(tmp_path):
+    # bank 0, cell 2: group A of 3 units on one node, group B of 1 on another, centred on (15, 9)
+    a_halves = [(0, 0), (30, 18), (10, 0), (20, 18), (20, 0), (10, 18)]
+    b_halves = [(0, 18), (30, 0)]
+    path = write_ext(tmp_path / "groups.ext", [group("xbank0_xc2_ap", a_halves, 2, 12),
+                                               group("xbank0_xc2_bp", b_halves, 2, 15)])
+    units = centroid.read_units(path)
+    assert {name: len(pieces) for name, pieces in units.items()} == {"bank0 cell2 p A": 6, "bank0 cell2 p B": 2}
+    result = run_ext(path)
+    assert result.returncode == 0, result.stderr
+    assert "offset_um = 0\n" in result.stdout
+    assert "half_units = 8\n" in result.stdout
+
+    # one A half and one B half exchanged between rows: A rises 18/6 um, B drops 18/2 um
+    a_halves[0], b_halves[0] = (0, 18), (0, 0)
+    path = write_ext(tmp_path / "swapped.ext", [group("xbank0_xc2_ap", a_halves, 2, 12),
+                                                group("xbank0_xc2_bp", b_halves, 2, 15)])
+    offsets = centroid.centroid_offsets(centroid.read_units(path))
+    assert offsets["bank0 cell2 p A"] == pytest.approx(3.0)
+    assert offsets["bank0 cell2 p B"] == pytest.approx(9.0)
+    assert "offset_um = 9\n" in run_ext(path).stdout
+
+
 def test_ext_rows_not_mirrored(tmp_path):
     # both A halves on the bottom row: A sits 9 um low, B 9 um high, 9 um off the common centroid
     path = write_ext(tmp_path / "unmirrored.ext", [
