@@ -112,7 +112,7 @@ set taken [dict create]
 # coupling between groups small
 set left -2.0
 set right [expr {$columns * $pitch}]
-set lane 2.0
+set lane 4.0
 set bus_top -15.5
 set groups {}
 foreach {track bank cell side group} $halves {
