@@ -6,9 +6,8 @@ that ``make layout`` runs into ``build/layout`` (``sinc_core.mag``, its GDS and
 Magic's extraction ``sinc_core.ext``). Its configuration
 ``signoff/sinc_core.toml`` checks DRC in the kit's KLayout decks, LVS against
 ``spice/sinc_core.spice`` and extracts capacitance only. The channel
-configuration ``signoff/rio_sinc.toml`` still simulates the schematic bank,
-because the whole-channel run at typical with both paths on the extraction had
-not finished after its 60 minutes.
+configuration ``signoff/rio_sinc.toml`` simulates both paths on this
+extraction (``parasitics = "c"``).
 
 .. image:: sinc_core_layout.png
 
@@ -25,43 +24,49 @@ two halves of a unit sit in columns c and 95-c on opposite rows, point-symmetric
 about the array centre, so every coefficient group, every bank and every side
 has its centroid at the centre.
 
-Every half has its own node and its own three switches, at half a unit's size.
-The top plate reaches its own TopMetal2 track through TopVia2. The track runs
-over both rows of its column and drops through TopVia2, TopVia1 and Via4 below
-the array to a Metal4 line that reaches the half's switches. Each column has
-two tracks and two switch slices 4 um apart, one for each row, and every half
-is drawn alike, so every node carries the same wiring (12.07 to 12.68 fF in
-the extraction, the spread coming from the edge columns). The halves of a group
-meet only on the output, through their read switches.
+Every group has one node (``ap``, ``bp``, ``an``, ``bn`` of each cell, 42 in
+all) and one switch of each kind. From top to bottom the block holds the array,
+a field of 42 group buses, and three rows of switches.
 
-The first half of a group keeps the group's node name (``ap``, ``bp``, ``an``,
-``bn``) and the others are numbered (``ap1``, ``ap2``), in the schematic and as
-labels in the layout, so the extraction names them ``xbank0_xc0_ap`` and so on.
+Each half's top plate reaches its own TopMetal2 track through TopVia2. The
+track runs over both rows of its column (at x + 2 um for the bottom row and
+x + 6 um for the top row) and drops through TopVia2, TopVia1 and Via4 to a
+Metal4 line, which runs straight down to the group's bus and lands on it
+through one Via3. The buses are Metal3, 0.3 um wide at 4 um pitch, and every
+one spans the whole array width, so every group carries the same bus whatever
+the distance between its columns. Each bus carries the extraction's name of
+its node as a label at its left end (``xbank0_xc0_ap`` and so on).
 
-Below the array are three rows of one-finger NMOS switches, each with its
-Metal3 gate lines above, its terminal lines below and a substrate tap:
+The three switches of a group stand one above the other in the middle of a
+column that holds one of the group's halves (x + 4 um, between the two tracks),
+and their node contacts rise on Metal4 to the group's bus. Each switch is one
+finger with the group's total width, so the extraction holds exactly one
+device per schematic switch (126 a path):
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Width a half
+     - Width a unit
      - Gate lines
      - Terminal lines
    * - integrate
-     - 4 um
+     - 8 um
      - ph0 to ph11 (bank b, cell k: ph[4b+k])
      - n0p, n0n, n1p, n1n
    * - read
-     - 2 um
+     - 4 um
      - ph12 to ph14 (group A), ph15 to ph17 (group B)
      - outp, outn
    * - reset
-     - 1 um
+     - 2 um
      - ph18 to ph20
      - vcm
 
-All transistors are 0.13 um long. The output hold capacitors (23.04 um square,
+A 4-unit group thus has a 32 um integrate switch. Each row has its Metal3
+gate lines above, its terminal lines below and a substrate tap on both sides,
+which keeps the widest devices within the 20 um latch-up reach (LU.b). All
+transistors are 0.13 um long. The output hold capacitors (23.04 um square,
 0.8 pF each) stand at the right end of the array and reach outp and outn
 through their own via stacks. Bottom plates are Metal5 strips, one a column,
 joined in the dummy rows and taken to the substrate taps at the left edge.
@@ -113,9 +118,9 @@ Common centroid
 ---------------
 
 The extraction has no gradient, so the centroid is judged from the drawing.
-``measure.centroid`` reads Magic's extraction of the built layout, finds each
-half unit by its read switch (to outp or outn) and its integrate switch, names
-its group from their gate lines, and prints the largest distance of any
+``measure.centroid`` reads Magic's extraction of the built layout, takes every
+cap_cmim on a group node as a half unit, names its group from the gate lines
+of that node's read switch (to outp or outn) and integrate switch, and prints the largest distance of any
 group's area centroid from the centroid of all 192 halves. The row
 ``unit_centroid`` allows 0.5 um, half of what one half moved by one row does to
 the largest group (8 um over 8 halves). The drawn array gives 1.7e-13 um, 42

@@ -43,3 +43,7 @@ Smaller slips found by the checks: a Metal4 stub that stopped 50 nm short of
 its Via4 left every group open (LVS), and Via1 on a Metal1 stripe of 0.26 um
 with no endcap broke V1.c1 on 288 transistors until the stripe was lengthened
 by 50 nm.
+
+The per-half nodes were later given up for their simulation time, and the
+group nodes came back with a bus per group that spans the whole array (see Run
+time of the drawn bank).
