@@ -58,7 +58,7 @@ xdut 0 vcm n0p n0n n1p n1n outp outn
 + ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 sinc_core
 
 * ngspice cuts trtol to 1 wherever XSPICE devices are present; the bridges' edges are breakpoints already
-* KLU solves the extracted bank's 2,700 wiring capacitors about a fifth faster than the default solver
+* KLU is kept for the extracted bank's 2,300 wiring capacitors; it ran the per-half extraction about a fifth faster
 .option xtrtol=7 klu
 
 .control

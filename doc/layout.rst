@@ -137,12 +137,17 @@ Checks
 
 ``signoff run signoff/sinc_core.toml`` ends SIGNOFF PASS: DRC in the kit's
 KLayout decks (density excepted) and LVS pass, the extraction is capacitance
-only, the area is 66,615 um², and the planted fault is caught by
-``unit_centroid``. The bank bench (``benches/bank.sp``) drives the extracted
-bank's sampling nodes with held samples of two tones of 50 mV differential peak
-through about 300 ohm of rppd, clocks it from the sequencer RTL through the
-phase drivers, and takes a 32-sample FFT of the held output. Figures of that
-run, on the extraction:
+only, the area is AREA um², and the planted fault is caught by
+``unit_centroid``. The extraction holds 126 transistors and about 2,300 wiring
+capacitors. The wiring on a group node is 90 to 150 fF, of which 32 to 59 fF
+couples to other groups' buses.
+
+The bank bench (``benches/bank.sp``) drives the extracted bank's sampling nodes
+with held samples of two tones of 50 mV differential peak through about
+300 ohm of rppd, clocks it from the sequencer RTL through the phase drivers,
+and takes a 32-sample FFT of the held output. Figures of
+``signoff sim signoff/sinc_core.toml bank`` at each corner, on the extraction,
+with the CPU time of the whole command:
 
 .. list-table::
    :header-rows: 1
@@ -150,29 +155,36 @@ run, on the extraction:
    * - Corner
      - Alias rejection (dB)
      - In-channel gain (dB)
-     - Wall time of the run (s)
+     - CPU time (s)
    * - typical
-     - 66.7
-     - -0.77
-     - 360
+     - 43.5
+     - -0.70
+     - 133
    * - slow_cold
-     - 56.4
-     - -0.75
-     - 394
+     - 45.6
+     - -0.73
+     - 154
    * - slow_hot
-     - 55.4
-     - -0.81
-     - 364
+     - 44.8
+     - -0.76
+     - 171
    * - fast_cold
-     - 60.4
-     - -0.78
-     - 393
+     - 41.8
+     - -0.68
+     - 166
    * - fast_hot
-     - 60.0
-     - -0.85
-     - 401
+     - 42.2
+     - -0.74
+     - 178
 
 The row ``bank_alias_rejection`` needs 40 dB. The schematic bank, with no
-wiring, gave 62.4 dB at typical in a scratch copy of the same deck. Each run
-takes about 6 to 7 minutes of one core on the shared machine, against the
-3 minutes budgeted for this bench.
+wiring, gave 62.4 dB at typical in a scratch copy of the same deck, and the
+per-half drawing 55.4 to 66.7 dB. The shared bus spans the whole array, so its
+capacitance is not in proportion to the group's unit count, and that sets the
+rejection.
+
+In the channel configuration both paths run on this extraction.
+``signoff sim signoff/rio_sinc.toml channel --corner typical --samples 0``
+printed a conversion gain of 20.91 dB and an alias rejection of 67.2 dB (the
+schematic bank gives 20.22 dB and 61.4 dB), in 1,178 s of CPU, against the
+10 minutes budgeted for the channel run.

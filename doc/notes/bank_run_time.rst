@@ -34,15 +34,17 @@ the extraction:
      - Wiring on a group node (fF, typical)
      - Alias rejection at fast_cold (dB)
    * - 2 um pitch
-     - 91 to 137, of which about 60 to the neighbouring buses
+     - 91 to 137, of which 41 to 72 to other groups
      - 40.1
    * - 2 um pitch, grounded line between buses
      - 138 to 194, of which 19 to 34 to other groups
      - 39.3
    * - 4 um pitch
-     - 90 to 150 (at the fast_cold extraction)
+     - 90 to 150, of which 32 to 59 to other groups
      - 41.8
 
 Grounding the space between buses removed most of the coupling but added more
-capacitance to vss than it removed, and every picofarad on a group node that
-is not in proportion to its unit count bends the taps. The wider pitch is kept.
+capacitance to vss than it removed, and any capacitance on a group node that is
+not in proportion to its unit count bends the taps. The wider pitch is kept.
+The bus field is then 168 um tall, and the block takes 249,620 um² against the
+66,615 um² of the per-half drawing.
