@@ -137,7 +137,7 @@ Checks
 
 ``signoff run signoff/sinc_core.toml`` ends SIGNOFF PASS: DRC in the kit's
 KLayout decks (density excepted) and LVS pass, the extraction is capacitance
-only, the area is AREA um², and the planted fault is caught by
+only, the area is 249,620 um², and the planted fault is caught by
 ``unit_centroid``. The extraction holds 126 transistors and about 2,300 wiring
 capacitors. The wiring on a group node is 90 to 150 fF, of which 32 to 59 fF
 couples to other groups' buses.

@@ -48,3 +48,10 @@ capacitance to vss than it removed, and any capacitance on a group node that is
 not in proportion to its unit count bends the taps. The wider pitch is kept.
 The bus field is then 168 um tall, and the block takes 249,620 um² against the
 66,615 um² of the per-half drawing.
+
+Remaining. The channel run at typical with both paths on this extraction took
+1,178 s of CPU (``signoff sim signoff/rio_sinc.toml channel --corner typical
+--samples 0``, 27,549 time points), against the 10 minutes budgeted for it and
+about 14 minutes with the schematic bank. The extraction adds about 2,300
+wiring capacitors a path, and the device count is that of the schematic, so
+the rest of the channel sets most of the time.
