@@ -120,8 +120,9 @@ Common centroid
 The extraction has no gradient, so the centroid is judged from the drawing.
 ``measure.centroid`` reads Magic's extraction of the built layout, takes every
 cap_cmim on a group node as a half unit, names its group from the gate lines
-of that node's read switch (to outp or outn) and integrate switch, and prints the largest distance of any
-group's area centroid from the centroid of all 192 halves. The row
+of that node's read switch (to outp or outn) and integrate switch, and prints
+the largest distance of any group's area centroid from the centroid of all 192
+halves. The row
 ``unit_centroid`` allows 0.5 um, half of what one half moved by one row does to
 the largest group (8 um over 8 halves). The drawn array gives 1.7e-13 um, 42
 groups and 192 halves (``python3 -m measure.centroid build/layout/sinc_core.ext``
@@ -147,7 +148,8 @@ with held samples of two tones of 50 mV differential peak through about
 300 ohm of rppd, clocks it from the sequencer RTL through the phase drivers,
 and takes a 32-sample FFT of the held output. Figures of
 ``signoff sim signoff/sinc_core.toml bank`` at each corner, on the extraction,
-with the CPU time of the whole command:
+with the CPU time of the whole command. The whole ``signoff run`` printed the
+same rejection figures.
 
 .. list-table::
    :header-rows: 1
