@@ -59,6 +59,7 @@ compression: deps build
 
 test: deps build
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/sinc_core.toml
 	$(SIGNOFF) run signoff/rio_sinc.toml
 
 clean:
