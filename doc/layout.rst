@@ -6,8 +6,10 @@ that ``make layout`` runs into ``build/layout`` (``sinc_core.mag``, its GDS and
 Magic's extraction ``sinc_core.ext``). Its configuration
 ``signoff/sinc_core.toml`` checks DRC in the kit's KLayout decks, LVS against
 ``spice/sinc_core.spice`` and extracts capacitance only. The channel
-configuration ``signoff/rio_sinc.toml`` simulates both paths on this
-extraction (``parasitics = "c"``).
+configuration ``signoff/rio_sinc.toml`` does not simulate this extraction
+yet. It keeps the schematic bank with estimated bus loads, because the
+settle bench on the extraction reads a residue far above its limit (see
+the last section), and the item stands on ``signoff/pending``.
 
 .. image:: sinc_core_layout.png
 
@@ -185,8 +187,21 @@ per-half drawing 55.4 to 66.7 dB. The shared bus spans the whole array, so its
 capacitance is not in proportion to the group's unit count, and that sets the
 rejection.
 
-In the channel configuration both paths run on this extraction.
+Channel benches on the extraction
+---------------------------------
+
+With the layout key in the channel configuration (a ``[[cell]]`` entry for
+``sinc_core`` with ``parasitics = "c"``), both paths run on this extraction.
 ``signoff sim signoff/rio_sinc.toml channel --corner typical --samples 0``
 printed a conversion gain of 20.91 dB and an alias rejection of 67.2 dB (the
 schematic bank gives 20.22 dB and 61.4 dB), in 1,178 s of CPU, against the
 10 minutes budgeted for the channel run.
+
+The settle bench on the same extraction, with its probes renamed to the flat
+names (``xsinci.xbank0_xc0_ap``), read a residue of 33.6% at slow_cold,
+because its operating point with the ``.ic`` lines failed and the cells
+started near vcm. A copy that starts from the ``.ic`` values with ``uic`` and
+releases reset at 30 ns read 30.1%, against 0.18% on the schematic bank
+(``signoff sim`` of scratch copies of the deck at slow_cold). The cause is
+not found yet; the coupling between neighbouring group buses is suspected.
+Until it is, the layout key stays out of the channel configuration.

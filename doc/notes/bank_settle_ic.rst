@@ -20,3 +20,11 @@ schematic bank converges with them.
 
 Status. Not fixed. The bank's own checks are not affected, and the cause of the
 failed operating point with the extracted nodes clamped is not yet known.
+
+A second start was tried on a scratch copy of the deck with the flat names:
+the transient starts from the ``.ic`` values with ``uic``, and reset is
+released at 30 ns, once the bias has started. The residue at slow_cold was
+30.1% (``signoff sim`` of the copy), so the large residue is not only the
+failed operating point. A copy with more gmin and source steps
+(``gminsteps=50 srcsteps=50 itl1=1000``) still failed its operating point.
+The channel configuration keeps the schematic bank until this is understood.
