@@ -11,6 +11,11 @@ PROG = "measure.settle"
 DEFAULT_NAME = "settle.txt"
 CELLS = 4
 
+# the bench charges each cell of bank 0 to 0.1 V differential, of which 40 to 60 mV meets the
+# history capacitor; a much smaller step means the initial condition was lost in a failed
+# operating point, and its residue would be a ratio of two small numbers
+MIN_STEP = 0.02
+
 
 def crossings(time, signal, level, rising):
     """Times where signal passes level upwards (rising) or downwards, by linear interpolation."""
@@ -48,12 +53,13 @@ def windows(time, gate, select, level):
     return found
 
 
-def residue(time, history, cell, start, end):
+def residue(time, history, cell, start, end, min_step=MIN_STEP):
     """Unsettled share of the history-to-cell step left when the window closes."""
     step = np.interp(start, time, history) - np.interp(start, time, cell)
     left = np.interp(end, time, history) - np.interp(end, time, cell)
-    if abs(step) < 1e-6:
-        raise DataError(f"the window at {start:.4g} s starts with no charge-sharing step")
+    if abs(step) < min_step:
+        raise DataError(f"the window at {start:.4g} s starts with a charge-sharing step of {abs(step):.3g} V, "
+                        f"under the {min_step:g} V that the bench sets up")
     return abs(left / step)
 
 

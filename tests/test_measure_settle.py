@@ -19,17 +19,17 @@ def pulse(start, width):
     return np.where((TIME >= start) & (TIME < start + width), VDD, 0.0)
 
 
-def record(taus):
-    """History at 0.1 V; cell k shares with it through one window of tau taus[k]."""
+def record(taus, charge=0.1):
+    """History at charge; cell k shares with it through one window of tau taus[k]."""
     vectors = {"lo_pos": np.zeros_like(TIME), "lo_neg": np.zeros_like(TIME),
-               "hist_p": np.full_like(TIME, 0.35), "hist_n": np.full_like(TIME, 0.25)}
+               "hist_p": np.full_like(TIME, 0.3 + charge / 2), "hist_n": np.full_like(TIME, 0.3 - charge / 2)}
     for cell, tau in enumerate(taus):
         start = 1e-9 + cell * PERIOD / 2
         gate = "lo_pos" if cell % 2 == 0 else "lo_neg"
         vectors[gate] += pulse(start, PERIOD / 4)
         vectors[f"sel{cell}"] = pulse(start - PERIOD / 2, 3 * PERIOD / 4 + 50e-12)
         inside = np.clip(TIME - start, 0, PERIOD / 4)
-        step = 0.1 * (1 - np.exp(-inside / tau))
+        step = charge * (1 - np.exp(-inside / tau))
         vectors[f"cell{cell}_p"] = 0.3 + step / 2
         vectors[f"cell{cell}_n"] = 0.3 - step / 2
     return vectors
@@ -40,6 +40,12 @@ def test_residue_of_one_time_constant():
     figures = settle.settle_figures(TIME, record([tau] * 4), VDD / 2)
     assert figures["windows"] == 4
     assert figures["residual_pct"] == pytest.approx(100 * np.exp(-PERIOD / 4 / tau), rel=0.03)
+
+
+def test_lost_initial_charge_fails():
+    assert settle.settle_figures(TIME, record([80e-12] * 4, charge=0.03), VDD / 2)["windows"] == 4
+    with pytest.raises(DataError):
+        settle.settle_figures(TIME, record([80e-12] * 4, charge=0.005), VDD / 2)
 
 
 @pytest.mark.parametrize("taus", [[160e-12, 60e-12, 60e-12, 60e-12], [60e-12, 60e-12, 60e-12, 160e-12]])
