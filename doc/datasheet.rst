@@ -7,8 +7,8 @@ time onto rotating history capacitors and 0.4 pF cells, and a passive sinc²
 charge-division FIR decimates each path by 4 to 216.96 MS/s. It runs from one
 1.2 V supply (1.08 to 1.32 V) over -40 to 125 C with no trim.
 
-Every figure below is from the schematic (no layout is extracted yet) and names
-the run that made it. Figures per corner come from the sign-off run of
+Every figure below names the run that made it and says whether it comes from
+the schematic or from the extracted bank. Figures per corner come from the sign-off run of
 ``.ci/run``; its tables are written to ``build/signoff/rio_sinc/spec/``.
 
 Ports
@@ -78,18 +78,19 @@ Blocks
        behind them, the clk2 gate and the lo_half latch (set by lo_ip, cleared by lo_in), with a twin of the latch's
        gates on the Q drivers so that all four LO drivers carry the same load
    * - ``sinc_core``
-     - three banks of four cells of four 100 fF units a side, integrate, read and reset switches sized per unit,
-       0.8 pF output hold capacitors
+     - three banks of four cells of four 100 fF units a side, each unit drawn as two 50 fF halves, one node and
+       one integrate, read and reset switch a coefficient group (8, 4 and 2 um a unit), 0.8 pF output hold
+       capacitors; drawn in Magic (``doc/layout.rst``)
    * - ``sinc_drivers``
      - 21 two-stage inverter drivers
    * - ``out_buffer``
-     - PMOS source follower in its own n-well, 200 uA
+     - PMOS source follower in its own n-well, four times the 43 uA vbp reference at typical (about 170 uA)
 
 Performance
 -----------
 
-Figures from the schematic, sign-off run of ``.ci/run``, one run for each
-bench and corner:
+Figures from the schematic (the sinc² bank with estimated bus loads), sign-off
+run of ``.ci/run``, one run for each bench and corner:
 
 .. list-table::
    :header-rows: 1
@@ -103,95 +104,170 @@ bench and corner:
      - fast_hot
    * - Conversion gain (dB)
      - channel
-     - 24.50
-     - 23.21
-     - 17.68
-     - 26.16
-     - 20.26
+     - 22.23
+     - 21.74
+     - 20.48
+     - 23.10
+     - 22.20
    * - Alias rejection (dB)
      - channel
-     - 63.69
-     - 55.19
-     - 59.22
-     - 62.39
-     - 71.98
+     - 59.78
+     - 54.81
+     - 58.31
+     - 59.95
+     - 62.36
    * - I/Q gain difference (dB)
      - channel
-     - 0.005
-     - 0.071
-     - 0.143
-     - 0.061
+     - 0.001
+     - 0.066
+     - 0.023
      - 0.049
+     - 0.045
    * - Wanted sideband over image (dB)
      - channel
-     - 47.8
-     - 40.6
-     - 39.9
-     - 46.7
-     - 50.2
+     - 42.8
+     - 43.5
+     - 40.0
+     - 44.2
+     - 42.0
    * - Buffer current-source margin (V)
      - channel
-     - 0.241
-     - 0.172
+     - 0.292
+     - 0.190
      - 0.155
-     - 0.374
-     - 0.358
+     - 0.444
+     - 0.375
+   * - LNTA output CM error (mV)
+     - lnta_terms
+     - +2
+     - -21
+     - -15
+     - +10
+     - +25
    * - LNTA noise figure with the match (dB)
      - noise
-     - 3.82
      - 3.53
-     - 5.17
-     - 2.99
-     - 4.76
+     - 3.10
+     - 4.51
+     - 2.81
+     - 4.24
    * - Worst S11, 425 to 443 MHz (dB)
      - match
-     - -17.05
-     - -8.50
-     - -11.07
-     - -10.93
-     - -9.84
+     - -14.95
+     - -10.43
+     - -14.54
+     - -12.53
+     - -7.87
    * - CMFB phase margin (deg)
      - stability
-     - 73.6
-     - 74.3
-     - 115.2
-     - 64.6
-     - 99.6
+     - 57.4
+     - 61.0
+     - 67.1
+     - 51.4
+     - 57.6
+   * - Bias start-up from the stuck state (ns)
+     - startup
+     - 13.0
+     - 11.7
+     - 8.1
+     - 11.4
+     - 28.9
    * - Charge-sharing residue (%)
      - settle
      -
-     - 0.67
+     - 0.19
      -
      -
      -
    * - Supply power (mW)
      - power
-     - 6.13
+     - 6.11
      -
      -
      -
      -
    * - LNTA IIP3 (dBm)
      - iip3
-     - -15.3
+     - -13.1
      -
      -
      -
      -
 
-Four mismatch samples of the channel at typical gave 24.26 to 24.53 dB of
-gain and 63.0 to 64.7 dB of alias rejection. The gain spread over the corners
-is 8.47 dB against the specification's 4 dB, and the noise figure misses 5 dB
-at slow_hot; both stand on ``signoff/pending``. The bias reaches its working current
-0.94 to 0.96 us after the start of a 1 us supply ramp at the five corners
-(startup bench, same run).
+Four mismatch samples of the channel at typical (``.option seed`` 1 to 4 with
+the kit's mismatch models of the MOS devices, resistors and capacitors, every
+unit capacitor its own instance) gave 21.98 to 22.23 dB of gain and 58.6 to
+60.5 dB of alias rejection. The gain spreads 2.62 dB over the five corners
+(goal ``gain_spread_db``, limit 4 dB). The bias reaches its working current
+8 to 29 ns after the reference nodes are released from the stuck state, and
+the copy of the reference current then lies inside the 25 to 100 uA window
+at every corner.
 
-The output spectrum of the channel run at typical (schematic, two tones of
--40 dBm, 64 output samples) is ``doc/channel_spectrum.png``: the in-channel
+The output spectrum of the channel run at typical in the sign-off run above
+(schematic, two tones of -40 dBm, 64 output samples) is
+``doc/channel_spectrum.png``: the in-channel
 tone in bin 1 at 3.39 MHz, the alias tone in bin 2, and the LNTA's
 third-order product of the two tones folded into bin 3.
 
 .. image:: channel_spectrum.png
+
+Drawn bank
+----------
+
+The I-path ``sinc_core`` is drawn by ``layout/sinc_core.tcl`` with the two
+halves of every unit point-symmetric about the array centre, so that every
+coefficient group shares the array's centroid. The sign-off run of
+``.ci/run`` on ``signoff/sinc_core.toml`` passed DRC, LVS and the
+capacitance-only extraction, and printed these figures of the extracted bank
+alone (bank bench, two tones as held samples, 32-sample FFT):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Bank alias rejection (dB, extracted)
+     - 43.45
+     - 45.63
+     - 44.76
+     - 41.80
+     - 42.23
+
+The largest offset of a coefficient group's centroid from the array's is
+1.7e-13 um (row ``unit_centroid``, from the drawn positions). The channel
+benches still simulate the schematic bank with estimated bus loads, because
+the settle bench on the extraction reads a residue far above its limit
+(``doc/notes/bank_settle_ic.rst``); this stands on ``signoff/pending``.
+
+Input compression
+-----------------
+
+``make compression`` ran the channel bench with both tones swept from -40 to
+-15 dBm each, at typical and slow_cold, on the schematic bank with estimated
+bus loads (``doc/compression.rst``). The gain falls by 1 dB at -24.4 dBm per
+tone at typical and at -27.1 dBm at slow_cold. At that level the output
+buffers' current sources keep 0.128 V (typical) and 0.092 V (slow_cold) above
+saturation. The slow_cold figure is short of the 0.1 V that the plan asks for a
+full-scale output and stands on ``signoff/pending``.
+
+Crossed corners
+---------------
+
+``make crossed`` runs the short benches of the LNTA and bias (match, noise,
+stability, startup, lnta_terms) and the settle bench at seven crossings
+outside the locked corners: slow transistors with low-corner passives, cold
+and hot; fast and hot at 1.08 V with each of the four pairings of the
+resistor and capacitor corners; and fast and cold with high-corner passives.
+It then runs the channel at the two crossings whose predicted gain from
+``lnta_terms`` is lowest and highest. The table is
+``doc/crossed_corners.rst``, from schematic runs. A row that applies only at
+one locked corner (``s11_typical``, ``settling``, ``function_typical``) is
+printed at every crossing as signoff judged it, so its limit is a reference
+there rather than a requirement.
 
 Estimates
 ---------
@@ -199,4 +275,4 @@ Estimates
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise figure is the LNTA's with the match, from ``.noise``.
 The receiver noise figure adds the sampling capacitors' kT/C and is not
-computed yet. The input level at 1 dB compression is not measured yet.
+computed yet.

@@ -302,3 +302,39 @@ breakpoints of the 30 ps LO edges and of the phase edges, each followed by a
 few short steps, and each point takes about four Newton iterations of 8 ms.
 No option tried removes another third without the loss of rejection that
 trapezoidal integration showed. The power run meets its budget.
+
+Sign-off run
+------------
+
+The sign-off run of ``.ci/run`` on an 8-core machine (fresh clone, empty
+HOME) took 36.1 minutes of wall time in all, against the plan's 30. The
+drawn bank's configuration took about 5 minutes of it and passed. In the
+channel configuration the nine channel runs started together with two more
+channel simulations of ``make crossed`` beside them, so ten ran at once for
+most of the run. ngspice's total analysis time of each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Minutes
+   * - channel, typical
+     - 16.8
+   * - channel, slow_cold
+     - 15.7
+   * - channel, slow_hot
+     - 14.6
+   * - channel, fast_cold
+     - 16.9
+   * - channel, fast_hot
+     - 15.7
+   * - channel, four mismatch samples at typical
+     - 16.4 to 17.0
+   * - power, typical
+     - 7.0
+   * - settle, slow_cold
+     - 1.6
+
+Every channel run misses the budget of 10 minutes, and the whole run misses
+30 minutes; both stand on ``signoff/pending``. The channel on the extracted
+bank took 19.6 minutes at typical (``doc/layout.rst``).
