@@ -269,6 +269,18 @@ one locked corner (``s11_typical``, ``settling``, ``function_typical``) is
 printed at every crossing as signoff judged it, so its limit is a reference
 there rather than a requirement.
 
+In the run of ``make crossed`` on the final schematic, every LNTA and bias
+row held at every crossing: S11 -8.4 dB at worst, noise figure 4.37 dB at
+worst, phase margin 56 deg or more, start-up within 52 ns, output CM within
+25 mV. The channel at the crossings of least and most predicted gain gave
+20.02 dB (fast_hot_1v08_low_r_high_c) and 22.89 dB (slow_cold_low_rc), with
+64.2 and 50.7 dB of alias rejection, so the gain over the locked corners and
+these crossings together spans 3.1 dB. The settle bench read 1.03 to 1.32% at
+four of the five hot crossings at 1.08 V, above the 1% that the specification
+sets at slow_cold, and could not run at slow_cold_low_rc and
+fast_cold_high_rc, where its initial charge was lost in a failed operating
+point. Both stand on ``signoff/pending``.
+
 Estimates
 ---------
 
