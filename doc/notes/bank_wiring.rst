@@ -39,14 +39,15 @@ schematic bank. The first half of every group keeps the group's node name, so
 only: the other halves are ``ap1``, ``ap2`` and so on, and a bench that charges a
 cell with ``.ic`` must set every half.
 
-Open. The settle bench at slow_cold, in a scratch copy that charges every
+The settle bench at slow_cold, in a scratch copy that charges every
 half of bank 0 and probes the first half of each cell, printed a residue of
 3.25% with both paths on the extraction, against 0.55% for the same copy on
 the schematic and a 1% limit (the unchanged bench, which charges only the first
 half of each group, printed 0.76% on the schematic). The likely share is the
 capacitance of the sampling lines, which the extraction puts at 146 to 194 fF
 a line (780 um of Metal3 and 48 switch drains), and the 12.7 fF of wiring on
-every half node. It is not yet mended.
+every half node. The per-half drawing was replaced (see Run time of the drawn
+bank) before this was mended.
 
 Smaller slips found by the checks: a Metal4 stub that stopped 50 nm short of
 its Via4 left every group open (LVS), and Via1 on a Metal1 stripe of 0.26 um
