@@ -26,6 +26,8 @@ def crossing_names(path=CROSSINGS):
         corners = tomllib.loads(Path(path).read_text())["corner"]
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise DataError(f"{path}: no crossings ({error})") from error
+    if not corners:
+        raise DataError(f"{path}: no crossings")
     return [corner["name"] for corner in corners]
 
 
@@ -99,8 +101,6 @@ def main(argv=None):
 
     try:
         corners = crossing_names()
-        if not corners:
-            raise DataError(f"{CROSSINGS}: no crossings")
         config = scratch_config(options.config)
         jobs = [(bench, corner) for bench in options.benches.split(",") for corner in corners]
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:

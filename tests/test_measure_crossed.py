@@ -39,6 +39,9 @@ def test_crossings_file_is_read(tmp_path):
     empty.write_text("")
     with pytest.raises(DataError):
         crossed.crossing_names(empty)
+    empty.write_text("corner = []\n")
+    with pytest.raises(DataError):
+        crossed.crossing_names(empty)
 
 
 def test_run_at_one_crossing(monkeypatch, tmp_path):
