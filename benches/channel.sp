@@ -64,6 +64,10 @@ xadc2 out_in 0 cap_cmim w=14.1u l=14.1u
 xadc3 out_qp 0 cap_cmim w=14.1u l=14.1u
 xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 
+* KLU: with the extracted bank the default solver's operating point fails, and its 10 us
+* pseudo-transient fallback leaves the LNTA gates short of their 5 us bias time constant
+.option klu
+
 * ngspice cuts trtol to 1 wherever XSPICE devices are present, which doubles the time points;
 * the bridges' edges are breakpoints already, so the analog default is kept
 .option xtrtol=7

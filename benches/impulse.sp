@@ -73,6 +73,10 @@ xadc2 out_in 0 cap_cmim w=14.1u l=14.1u
 xadc3 out_qp 0 cap_cmim w=14.1u l=14.1u
 xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 
+* KLU: with the extracted bank the default solver's operating point fails, and its 10 us
+* pseudo-transient fallback leaves the LNTA gates short of their 5 us bias time constant
+.option klu
+
 * ngspice cuts trtol to 1 wherever XSPICE devices are present, which doubles the time points;
 * the bridges' edges are breakpoints already, so the analog default is kept
 .option xtrtol=7
@@ -83,7 +87,7 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 .control
 save v(xdut.xsamp.g_ip) v(xdut.xsamp.g_in) v(xdut.xsamp.decp) v(xdut.xsamp.decn) v(xdut.filt_ip) v(xdut.filt_in)
 save v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(xdut.phi9) v(xdut.phi10) v(xdut.phi11)
-save v(xdut.xsinci.xbank0.xc0.ap) v(xdut.xsinci.xbank0.xc0.an) v(xdut.xsinci.xbank0.xc1.ap) v(xdut.xsinci.xbank0.xc1.an) v(xdut.xsinci.xbank0.xc2.ap) v(xdut.xsinci.xbank0.xc2.an) v(xdut.xsinci.xbank0.xc3.ap) v(xdut.xsinci.xbank0.xc3.an) v(xdut.xsinci.xbank1.xc0.ap) v(xdut.xsinci.xbank1.xc0.an) v(xdut.xsinci.xbank1.xc1.ap) v(xdut.xsinci.xbank1.xc1.an) v(xdut.xsinci.xbank1.xc2.ap) v(xdut.xsinci.xbank1.xc2.an) v(xdut.xsinci.xbank1.xc3.ap) v(xdut.xsinci.xbank1.xc3.an) v(xdut.xsinci.xbank2.xc0.ap) v(xdut.xsinci.xbank2.xc0.an) v(xdut.xsinci.xbank2.xc1.ap) v(xdut.xsinci.xbank2.xc1.an) v(xdut.xsinci.xbank2.xc2.ap) v(xdut.xsinci.xbank2.xc2.an) v(xdut.xsinci.xbank2.xc3.ap) v(xdut.xsinci.xbank2.xc3.an)
+save v(xdut.xsinci.xbank0_xc0_ap) v(xdut.xsinci.xbank0_xc0_an) v(xdut.xsinci.xbank0_xc1_ap) v(xdut.xsinci.xbank0_xc1_an) v(xdut.xsinci.xbank0_xc2_ap) v(xdut.xsinci.xbank0_xc2_an) v(xdut.xsinci.xbank0_xc3_ap) v(xdut.xsinci.xbank0_xc3_an) v(xdut.xsinci.xbank1_xc0_ap) v(xdut.xsinci.xbank1_xc0_an) v(xdut.xsinci.xbank1_xc1_ap) v(xdut.xsinci.xbank1_xc1_an) v(xdut.xsinci.xbank1_xc2_ap) v(xdut.xsinci.xbank1_xc2_an) v(xdut.xsinci.xbank1_xc3_ap) v(xdut.xsinci.xbank1_xc3_an) v(xdut.xsinci.xbank2_xc0_ap) v(xdut.xsinci.xbank2_xc0_an) v(xdut.xsinci.xbank2_xc1_ap) v(xdut.xsinci.xbank2_xc1_an) v(xdut.xsinci.xbank2_xc2_ap) v(xdut.xsinci.xbank2_xc2_an) v(xdut.xsinci.xbank2_xc3_ap) v(xdut.xsinci.xbank2_xc3_an)
 tran 10p 240n 0 1n
 rusage all
 let lo_pos = v(xdut.xsamp.g_ip)
@@ -93,41 +97,41 @@ let dec_n = v(xdut.xsamp.decn)
 let filt_p = v(xdut.filt_ip)
 let filt_n = v(xdut.filt_in)
 let sel0 = v(xdut.phi0)
-let cell0_p = v(xdut.xsinci.xbank0.xc0.ap)
-let cell0_n = v(xdut.xsinci.xbank0.xc0.an)
+let cell0_p = v(xdut.xsinci.xbank0_xc0_ap)
+let cell0_n = v(xdut.xsinci.xbank0_xc0_an)
 let sel1 = v(xdut.phi1)
-let cell1_p = v(xdut.xsinci.xbank0.xc1.ap)
-let cell1_n = v(xdut.xsinci.xbank0.xc1.an)
+let cell1_p = v(xdut.xsinci.xbank0_xc1_ap)
+let cell1_n = v(xdut.xsinci.xbank0_xc1_an)
 let sel2 = v(xdut.phi2)
-let cell2_p = v(xdut.xsinci.xbank0.xc2.ap)
-let cell2_n = v(xdut.xsinci.xbank0.xc2.an)
+let cell2_p = v(xdut.xsinci.xbank0_xc2_ap)
+let cell2_n = v(xdut.xsinci.xbank0_xc2_an)
 let sel3 = v(xdut.phi3)
-let cell3_p = v(xdut.xsinci.xbank0.xc3.ap)
-let cell3_n = v(xdut.xsinci.xbank0.xc3.an)
+let cell3_p = v(xdut.xsinci.xbank0_xc3_ap)
+let cell3_n = v(xdut.xsinci.xbank0_xc3_an)
 let sel4 = v(xdut.phi4)
-let cell4_p = v(xdut.xsinci.xbank1.xc0.ap)
-let cell4_n = v(xdut.xsinci.xbank1.xc0.an)
+let cell4_p = v(xdut.xsinci.xbank1_xc0_ap)
+let cell4_n = v(xdut.xsinci.xbank1_xc0_an)
 let sel5 = v(xdut.phi5)
-let cell5_p = v(xdut.xsinci.xbank1.xc1.ap)
-let cell5_n = v(xdut.xsinci.xbank1.xc1.an)
+let cell5_p = v(xdut.xsinci.xbank1_xc1_ap)
+let cell5_n = v(xdut.xsinci.xbank1_xc1_an)
 let sel6 = v(xdut.phi6)
-let cell6_p = v(xdut.xsinci.xbank1.xc2.ap)
-let cell6_n = v(xdut.xsinci.xbank1.xc2.an)
+let cell6_p = v(xdut.xsinci.xbank1_xc2_ap)
+let cell6_n = v(xdut.xsinci.xbank1_xc2_an)
 let sel7 = v(xdut.phi7)
-let cell7_p = v(xdut.xsinci.xbank1.xc3.ap)
-let cell7_n = v(xdut.xsinci.xbank1.xc3.an)
+let cell7_p = v(xdut.xsinci.xbank1_xc3_ap)
+let cell7_n = v(xdut.xsinci.xbank1_xc3_an)
 let sel8 = v(xdut.phi8)
-let cell8_p = v(xdut.xsinci.xbank2.xc0.ap)
-let cell8_n = v(xdut.xsinci.xbank2.xc0.an)
+let cell8_p = v(xdut.xsinci.xbank2_xc0_ap)
+let cell8_n = v(xdut.xsinci.xbank2_xc0_an)
 let sel9 = v(xdut.phi9)
-let cell9_p = v(xdut.xsinci.xbank2.xc1.ap)
-let cell9_n = v(xdut.xsinci.xbank2.xc1.an)
+let cell9_p = v(xdut.xsinci.xbank2_xc1_ap)
+let cell9_n = v(xdut.xsinci.xbank2_xc1_an)
 let sel10 = v(xdut.phi10)
-let cell10_p = v(xdut.xsinci.xbank2.xc2.ap)
-let cell10_n = v(xdut.xsinci.xbank2.xc2.an)
+let cell10_p = v(xdut.xsinci.xbank2_xc2_ap)
+let cell10_n = v(xdut.xsinci.xbank2_xc2_an)
 let sel11 = v(xdut.phi11)
-let cell11_p = v(xdut.xsinci.xbank2.xc3.ap)
-let cell11_n = v(xdut.xsinci.xbank2.xc3.an)
+let cell11_p = v(xdut.xsinci.xbank2_xc3_ap)
+let cell11_n = v(xdut.xsinci.xbank2_xc3_an)
 set wr_singlescale
 set wr_vecnames
 wrdata impulse.txt lo_pos lo_neg dec_p dec_n filt_p filt_n sel0 cell0_p cell0_n sel1 cell1_p cell1_n sel2 cell2_p cell2_n sel3 cell3_p cell3_n sel4 cell4_p cell4_n sel5 cell5_p cell5_n sel6 cell6_p cell6_n sel7 cell7_p cell7_n sel8 cell8_p cell8_n sel9 cell9_p cell9_n sel10 cell10_p cell10_n sel11 cell11_p cell11_n

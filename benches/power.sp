@@ -64,6 +64,10 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 
 * The LO and phase edges set breakpoints, and truncation error sets the step between them, so
 * no maximum step is given. reltol 2e-3 as in the channel run.
+* KLU: with the extracted bank the default solver's operating point fails, and its 10 us
+* pseudo-transient fallback leaves the LNTA gates short of their 5 us bias time constant
+.option klu
+
 .option reltol=2e-3
 .option xtrtol=7
 

@@ -57,14 +57,33 @@ xadc3 out_qp 0 cap_cmim w=14.1u l=14.1u
 xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 
 * bank 0 integrates first after reset and is not reset before it, so its cells keep this charge
-* until each shares it with the history capacitor in its own window
-.ic v(xdut.xsinci.xbank0.xc0.ap)={vdd/4+0.05} v(xdut.xsinci.xbank0.xc0.an)={vdd/4-0.05}
-.ic v(xdut.xsinci.xbank0.xc0.bp)={vdd/4+0.05} v(xdut.xsinci.xbank0.xc0.bn)={vdd/4-0.05}
-.ic v(xdut.xsinci.xbank0.xc1.ap)={vdd/4+0.05} v(xdut.xsinci.xbank0.xc1.an)={vdd/4-0.05}
-.ic v(xdut.xsinci.xbank0.xc1.bp)={vdd/4+0.05} v(xdut.xsinci.xbank0.xc1.bn)={vdd/4-0.05}
-.ic v(xdut.xsinci.xbank0.xc2.ap)={vdd/4+0.05} v(xdut.xsinci.xbank0.xc2.an)={vdd/4-0.05}
-.ic v(xdut.xsinci.xbank0.xc2.bp)={vdd/4+0.05} v(xdut.xsinci.xbank0.xc2.bn)={vdd/4-0.05}
-.ic v(xdut.xsinci.xbank0.xc3.ap)={vdd/4+0.05} v(xdut.xsinci.xbank0.xc3.an)={vdd/4-0.05}
+* until each shares it with the history capacitor in its own window. Ideal switches charge them in
+* the operating point and open at 1.5 ns, before reset is released; a top-level element reaches the
+* extracted bank's nodes by their flat names. (An .ic start is lost on the extraction, whose
+* operating point does not converge with the nodes clamped.)
+vcharge_p charge_p 0 {vdd/4+0.05}
+vcharge_n charge_n 0 {vdd/4-0.05}
+vcharge charge 0 pwl(0 1 1.5n 1 1.53n 0)
+.model charge_switch sw(vt=0.5 ron=10 roff=1e15)
+scharge_0ap xdut.xsinci.xbank0_xc0_ap charge_p charge 0 charge_switch
+scharge_0an xdut.xsinci.xbank0_xc0_an charge_n charge 0 charge_switch
+scharge_0bp xdut.xsinci.xbank0_xc0_bp charge_p charge 0 charge_switch
+scharge_0bn xdut.xsinci.xbank0_xc0_bn charge_n charge 0 charge_switch
+scharge_1ap xdut.xsinci.xbank0_xc1_ap charge_p charge 0 charge_switch
+scharge_1an xdut.xsinci.xbank0_xc1_an charge_n charge 0 charge_switch
+scharge_1bp xdut.xsinci.xbank0_xc1_bp charge_p charge 0 charge_switch
+scharge_1bn xdut.xsinci.xbank0_xc1_bn charge_n charge 0 charge_switch
+scharge_2ap xdut.xsinci.xbank0_xc2_ap charge_p charge 0 charge_switch
+scharge_2an xdut.xsinci.xbank0_xc2_an charge_n charge 0 charge_switch
+scharge_2bp xdut.xsinci.xbank0_xc2_bp charge_p charge 0 charge_switch
+scharge_2bn xdut.xsinci.xbank0_xc2_bn charge_n charge 0 charge_switch
+scharge_3ap xdut.xsinci.xbank0_xc3_ap charge_p charge 0 charge_switch
+scharge_3an xdut.xsinci.xbank0_xc3_an charge_n charge 0 charge_switch
+
+* KLU: with the extracted bank the default solver's operating point fails (gmin and source stepping
+* both), and its fallback, a 10 us pseudo-transient, leaves the LNTA gates short of their 5 us bias
+* time constant, so the LNTA starts with its outputs at the supply
+.option klu
 
 * a residue of 1% of a 0.1 V step is 1 mV: a tighter tolerance than the channel run
 .option reltol=1e-4
@@ -76,8 +95,8 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 .control
 save v(xdut.xsamp.g_ip) v(xdut.xsamp.g_in) v(xdut.xsamp.hip) v(xdut.xsamp.hin)
 save v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
-save v(xdut.xsinci.xbank0.xc0.ap) v(xdut.xsinci.xbank0.xc0.an) v(xdut.xsinci.xbank0.xc1.ap) v(xdut.xsinci.xbank0.xc1.an)
-save v(xdut.xsinci.xbank0.xc2.ap) v(xdut.xsinci.xbank0.xc2.an) v(xdut.xsinci.xbank0.xc3.ap) v(xdut.xsinci.xbank0.xc3.an)
+save v(xdut.xsinci.xbank0_xc0_ap) v(xdut.xsinci.xbank0_xc0_an) v(xdut.xsinci.xbank0_xc1_ap) v(xdut.xsinci.xbank0_xc1_an)
+save v(xdut.xsinci.xbank0_xc2_ap) v(xdut.xsinci.xbank0_xc2_an) v(xdut.xsinci.xbank0_xc3_ap) v(xdut.xsinci.xbank0_xc3_an)
 tran 5p 12n 0 5p
 rusage all
 let lo_pos = v(xdut.xsamp.g_ip)
@@ -88,14 +107,14 @@ let sel0 = v(xdut.phi0)
 let sel1 = v(xdut.phi1)
 let sel2 = v(xdut.phi2)
 let sel3 = v(xdut.phi3)
-let cell0_p = v(xdut.xsinci.xbank0.xc0.ap)
-let cell0_n = v(xdut.xsinci.xbank0.xc0.an)
-let cell1_p = v(xdut.xsinci.xbank0.xc1.ap)
-let cell1_n = v(xdut.xsinci.xbank0.xc1.an)
-let cell2_p = v(xdut.xsinci.xbank0.xc2.ap)
-let cell2_n = v(xdut.xsinci.xbank0.xc2.an)
-let cell3_p = v(xdut.xsinci.xbank0.xc3.ap)
-let cell3_n = v(xdut.xsinci.xbank0.xc3.an)
+let cell0_p = v(xdut.xsinci.xbank0_xc0_ap)
+let cell0_n = v(xdut.xsinci.xbank0_xc0_an)
+let cell1_p = v(xdut.xsinci.xbank0_xc1_ap)
+let cell1_n = v(xdut.xsinci.xbank0_xc1_an)
+let cell2_p = v(xdut.xsinci.xbank0_xc2_ap)
+let cell2_n = v(xdut.xsinci.xbank0_xc2_an)
+let cell3_p = v(xdut.xsinci.xbank0_xc3_ap)
+let cell3_n = v(xdut.xsinci.xbank0_xc3_an)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt lo_pos lo_neg hist_p hist_n sel0 sel1 sel2 sel3 cell0_p cell0_n cell1_p cell1_n cell2_p cell2_n cell3_p cell3_n

@@ -6,10 +6,10 @@ that ``make layout`` runs into ``build/layout`` (``sinc_core.mag``, its GDS and
 Magic's extraction ``sinc_core.ext``). Its configuration
 ``signoff/sinc_core.toml`` checks DRC in the kit's KLayout decks, LVS against
 ``spice/sinc_core.spice`` and extracts capacitance only. The channel
-configuration ``signoff/rio_sinc.toml`` does not simulate this extraction
-yet. It keeps the schematic bank with estimated bus loads, because the
-settle bench on the extraction reads a residue far above its limit (see
-the last section), and the item stands on ``signoff/pending``.
+configuration ``signoff/rio_sinc.toml`` gives ``sinc_core`` its layout, so
+every transient bench of the channel (channel, settle, power, impulse)
+simulates this extraction on both paths, and the schematic carries no
+estimated wire loads.
 
 .. image:: sinc_core_layout.png
 
@@ -67,7 +67,12 @@ device per schematic switch (126 a path):
 
 A 4-unit group thus has a 32 um integrate switch. Each row has its Metal3
 gate lines above, its terminal lines below and a substrate tap on both sides,
-which keeps the widest devices within the 20 um latch-up reach (LU.b). All
+which keeps the widest devices within the 20 um latch-up reach (LU.b). Gate
+and terminal lines are 0.3 um wide at 1.6 um pitch, with a grounded Metal3
+shield between neighbours and outside each group of terminal lines. The
+shields start at the ground column on the left edge. Unshielded at 0.8 um,
+neighbouring lines coupled 63 fF across the array, which upset settling
+(see the notes on the settling bench). All
 transistors are 0.13 um long. The output hold capacitors (23.04 um square,
 0.8 pF each) stand at the right end of the array and reach outp and outn
 through their own via stacks. Bottom plates are Metal5 strips, one a column,

@@ -143,7 +143,17 @@ set terminals {integrate {n0p n0n n1p n1n} read {outp outn} reset {vcm}}
 set gates {integrate 12 read 6 reset 3}
 set first {integrate 0 read 12 reset 18}
 set widths {integrate 8.0 read 4.0 reset 2.0}
-set spacing 0.8
+# lines at 1.6 um with a grounded Metal3 shield between neighbours: unshielded at 0.8 um, two lines
+# running the array width coupled 63 fF, and the kick from the n1 bus onto the n0 bus in the middle of
+# a window left 1.9% of the step unsettled at slow_cold
+set spacing 1.6
+set shield_left -7.46
+
+# a grounded Metal3 line from the ground column at the left edge across the array
+proc shield {y} {
+    global shield_left right
+    rect m3 $shield_left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+}
 
 set rowlist {}
 set bus [expr {$bus_top - $lane * [llength $groups] - 0.5}]
@@ -157,6 +167,10 @@ foreach kind {integrate read reset} {
         set y [expr {$bus - $spacing * $k}]
         rect m3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
         dict set gate_y ph[expr {[dict get $first $kind] + $k}] $y
+        # above the first line of the read and reset rows, the shield below the row before serves
+        if {$k > 0 || $kind eq "integrate"} {
+            shield [expr {$y + $spacing / 2}]
+        }
     }
     set t 0
     foreach name [dict get $terminals $kind] {
@@ -164,8 +178,11 @@ foreach kind {integrate read reset} {
         set end [expr {$name in {outp outn} ? $right + 54.0 : $right}]
         rect m3 $left [expr {$y - 0.15}] $end [expr {$y + 0.15}]
         dict set bus_y $name $y
+        shield [expr {$y + $spacing / 2}]
         incr t
     }
+    # and one below the last, so that each terminal line sees the same ground on both sides
+    shield [expr {$y - $spacing / 2}]
     # a second tap above the row keeps the widest switches within the 20 um latch-up reach
     rect ptap -7.46 [expr {$top + 1.0}] $right [expr {$top + 1.6}]
     rect ptapc -7.3 [expr {$top + 1.15}] [expr {$right - 0.15}] [expr {$top + 1.45}]

@@ -30,20 +30,6 @@ xsincq vss vcm q0p q0n q1p q1n filt_qp filt_qn
 + phq0 phq1 phq2 phq3 phq4 phq5 phq6 phq7 phq8 phq9 phq10
 + phq11 phq12 phq13 phq14 phq15 phq16 phq17 phq18 phq19 phq20 sinc_core
 
-* wire estimates of the node and output buses across each sinc² array
-cwi0p i0p vss 40f
-cwi0n i0n vss 40f
-cwi1p i1p vss 40f
-cwi1n i1n vss 40f
-cwq0p q0p vss 40f
-cwq0n q0n vss 40f
-cwq1p q1p vss 40f
-cwq1n q1n vss 40f
-cwfip filt_ip vss 60f
-cwfin filt_in vss 60f
-cwfqp filt_qp vss 60f
-cwfqn filt_qn vss 60f
-
 xbufip vdd vss filt_ip out_ip vbp out_buffer
 xbufin vdd vss filt_in out_in vbp out_buffer
 xbufqp vdd vss filt_qp out_qp vbp out_buffer

@@ -1,30 +1,54 @@
 Settling bench on the extracted bank
 ====================================
 
-The settling bench charges the cells of bank 0 with ``.ic`` on their group
-nodes and measures what is left of each step when the integration window
-closes. On the extracted bank the node names are flat below the path
+The settling bench charges the cells of bank 0 to 0.1 V differential and
+measures what is left of each step when the integration window closes. On the
+extracted bank the node names are flat below the path
 (``xdut.xsinci.xbank0_xc0_ap`` instead of ``xdut.xsinci.xbank0.xc0.ap``), so
-the deck's ``.ic``, ``save`` and ``let`` lines must use the flat names.
+the deck's probes use the flat names.
 
-With the flat names the run at slow_cold printed a residue of 33.6% in 642 s
-of CPU, against 0.18% in 87 s on the schematic bank.
+The first runs on the extraction read a residue of 33.6% at slow_cold with
+the cells set by ``.ic``, and 30.1% with a ``uic`` start, against 0.18% on
+the schematic bank. Two faults lay behind these figures, one in the bench and
+one in the layout.
 
-Cause. With the ``.ic`` lines the initial operating point of the extracted run
-does not converge (dynamic and true gmin stepping and source stepping all
-fail), and ngspice falls back to a transient operating point that does not hold
-the initial conditions. The cells start at 4.6 mV instead of 100 mV, so the
-steps are a few millivolts and the residue is a ratio of small numbers. The
-same deck without the ``.ic`` lines converges by gmin stepping, and the
-schematic bank converges with them.
+Lost operating point
+--------------------
 
-Status. Not fixed. The bank's own checks are not affected, and the cause of the
-failed operating point with the extracted nodes clamped is not yet known.
+Cause. With the extracted bank, ngspice's default sparse solver fails the
+operating point of the whole channel (direct Newton, both kinds of gmin
+stepping and source stepping), with or without ``.ic`` lines and with or
+without the wiring capacitors. The schematic bank converges by gmin stepping.
+ngspice then falls back to a pseudo-transient operating point of 10 us, which
+is only twice the time constant of the LNTA's gate bias (50 kohm into the
+100 pF DC block of the match). The LNTA gates start 70 mV low, the pair
+carries little current, and the outputs start at the supply, where the
+CMFB takes microseconds to pull them back. A 200 us pseudo-transient was
+tried instead and failed with a time step too small after 340 s.
 
-A second start was tried on a scratch copy of the deck with the flat names:
-the transient starts from the ``.ic`` values with ``uic``, and reset is
-released at 30 ns, once the bias has started. The residue at slow_cold was
-30.1% (``signoff sim`` of the copy), so the large residue is not only the
-failed operating point. A copy with more gmin and source steps
-(``gminsteps=50 srcsteps=50 itl1=1000``) still failed its operating point.
-The channel configuration keeps the schematic bank until this is understood.
+Fix. The transient decks that hold the bank (channel, settle, power and
+impulse) select the KLU solver, with which the operating point converges by
+gmin stepping on the extraction. On the same deck the schematic bank gives
+the same operating point with either solver (LNTA output 0.518 V at
+slow_cold). A 1 GOhm shunt on every node also converged but was not kept,
+because it leaks the held charge. The settle bench no longer sets the cells
+with ``.ic``. Ideal switches charge them during the operating point and open
+at 1.5 ns, before reset is released, which works on either solver.
+
+Crosstalk between the sampling lines
+------------------------------------
+
+Cause. With the operating point right, the extraction read 1.03 to 1.86% at
+slow_cold (0.04 to 0.18% for the schematic bank in the same deck). The cell
+met the history capacitor within 0.4 mV by the middle of each window and then
+moved away from it again. The four sampling lines (n0p, n0n, n1p, n1n) and the
+21 gate lines ran the width of the array at 0.8 um pitch with no shield, and
+neighbours coupled 63 fF. When the next cell's select joined its charged
+cell to n1 in the middle of a window on n0, n1p kicked n0n through 63 fF, and
+n0p had no such neighbour, so the kick was differential.
+
+Fix. The lines are at 1.6 um pitch with a grounded Metal3 shield between
+neighbours and one outside each group of terminal lines, so every sampling
+line sees ground on both sides (149 to 157 fF to ground, under 5 fF to any
+other net). The settle bench then read 0.40% at slow_cold on the extraction
+(``signoff sim signoff/rio_sinc.toml settle --corner slow_cold``).
