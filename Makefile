@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all deps build layout channel impulse skew crossed compression test clean
+.PHONY: all deps build layout channel impulse skew crossed compression test signoff-sinc-core signoff-channel clean
 
 all: build
 
@@ -57,10 +57,17 @@ compression: deps build
 	$(PYTHON) -m measure.compression --corners typical,slow_cold --levels=-40,-30,-25,-20,-15 \
 	  --jobs 8 --out doc/compression.rst
 
+# both sign-offs side by side, each printed when it ends; the channel's nine long runs and the
+# power and impulse runs all start at once, so no long run waits for a core
 test: deps build
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory -j2 -O target signoff-sinc-core signoff-channel
+
+signoff-sinc-core:
 	$(SIGNOFF) run signoff/sinc_core.toml
-	$(SIGNOFF) run signoff/rio_sinc.toml
+
+signoff-channel:
+	$(SIGNOFF) run -j 12 signoff/rio_sinc.toml
 
 clean:
 	rm -rf build

@@ -80,10 +80,12 @@ scharge_2bn xdut.xsinci.xbank0_xc2_bn charge_n charge 0 charge_switch
 scharge_3ap xdut.xsinci.xbank0_xc3_ap charge_p charge 0 charge_switch
 scharge_3an xdut.xsinci.xbank0_xc3_an charge_n charge 0 charge_switch
 
-* KLU: with the extracted bank the default solver's operating point fails (gmin and source stepping
-* both), and its fallback, a 10 us pseudo-transient, leaves the LNTA gates short of their 5 us bias
-* time constant, so the LNTA starts with its outputs at the supply
-.option klu
+* the nodes that only off switches reach (cells, history capacitors, sampling lines) are all but
+* floating in the operating point, which then fails on the extracted bank at the cold corners, and
+* ngspice's 10 us pseudo-transient fallback leaves the LNTA gates short of their 5 us bias time
+* constant. KLU and 1 Gohm from every node to ground make it converge. The shunt drains at most
+* 1.4e-4 of a cell's charge over its longest hold.
+.option klu rshunt=1e9
 
 * a residue of 1% of a 0.1 V step is 1 mV: a tighter tolerance than the channel run
 .option reltol=1e-4

@@ -78,7 +78,7 @@ exist yet, the row names the part that will bring it, and the item stands on
        with a 100 ps time constant the residue is 0.6% of a step.
      - Size the history switch, sampling pair and select for at most 80 ps
        with the real driver edges.
-     - ``settle`` at slow_cold (row ``settling``).
+     - ``settle`` at slow_cold (row ``settling``), on the extracted bank.
    * - R7
      - minor
      - The follower's current source has about 0.1 V left at slow_cold and
@@ -91,7 +91,7 @@ exist yet, the row names the part that will bring it, and the item stands on
      - At slow_cold a -20 dBm in-band tone opens the switches on its peaks;
        compression starts near -25 dBm and no row covers it.
      - The datasheet states the input level at 1 dB compression.
-     - A compression sweep as a make target; not built yet (pending).
+     - ``make compression`` (``doc/compression.rst``).
    * - R9
      - minor
      - The power breakdown added to 7.0 mW while the table said 7.5 mW.

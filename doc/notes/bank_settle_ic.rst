@@ -23,17 +23,26 @@ ngspice then falls back to a pseudo-transient operating point of 10 us, which
 is only twice the time constant of the LNTA's gate bias (50 kohm into the
 100 pF DC block of the match). The LNTA gates start 70 mV low, the pair
 carries little current, and the outputs start at the supply, where the
-CMFB takes microseconds to pull them back. A 200 us pseudo-transient was
-tried instead and failed with a time step too small after 340 s.
+CMFB takes microseconds to pull them back.
 
-Fix. The transient decks that hold the bank (channel, settle, power and
-impulse) select the KLU solver, with which the operating point converges by
-gmin stepping on the extraction. On the same deck the schematic bank gives
-the same operating point with either solver (LNTA output 0.518 V at
-slow_cold). A 1 GOhm shunt on every node also converged but was not kept,
-because it leaks the held charge. The settle bench no longer sets the cells
-with ``.ic``. Ideal switches charge them during the operating point and open
-at 1.5 ns, before reset is released, which works on either solver.
+Fix. The cells, the history capacitors and the sampling lines are reached
+only through switches that are off in the operating point, so they are all but
+floating, most of all at the cold corners. The transient decks that hold the
+bank (channel, settle, power and impulse) select the KLU solver and put
+1 Gohm from every node to ground (``.option klu rshunt=1e9``). KLU alone made
+the operating point converge at the five locked corners, but at two cold
+crossings of ``make crossed`` (slow_cold_low_rc, fast_cold_high_rc) it still
+fell back to the pseudo-transient. The settle bench read 8.3% at the first and
+could not run at the second. With the shunt as well both converged and read
+0.50% and 0.44%. The
+shunt drains at most 1.4e-4 of a cell's charge over its longest hold. The
+schematic bank gives the same operating point with either solver (LNTA output
+0.518 V at slow_cold). A 200 us pseudo-transient was tried as well and failed
+with a time step too small after 340 s.
+
+The settle bench no longer sets the cells with ``.ic``. Ideal switches charge
+them during the operating point and open at 1.5 ns, before reset is released,
+so the charge does not depend on how the operating point was found.
 
 Crosstalk between the sampling lines
 ------------------------------------
@@ -50,5 +59,6 @@ n0p had no such neighbour, so the kick was differential.
 Fix. The lines are at 1.6 um pitch with a grounded Metal3 shield between
 neighbours and one outside each group of terminal lines, so every sampling
 line sees ground on both sides (149 to 157 fF to ground, under 5 fF to any
-other net). The settle bench then read 0.40% at slow_cold on the extraction
+other net). The settle bench then read 0.40% at slow_cold on the extraction, and
+0.38% with the shunt of the first fix
 (``signoff sim signoff/rio_sinc.toml settle --corner slow_cold``).

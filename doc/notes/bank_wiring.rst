@@ -57,3 +57,34 @@ by 50 nm.
 The per-half nodes were later given up for their simulation time, and the
 group nodes came back with a bus per group that spans the whole array (see Run
 time of the drawn bank).
+
+Margin of the group-bus drawing
+-------------------------------
+
+The group-bus drawing meets the bank's 40 dB with little to spare (42.7 dB at
+fast_cold after the sampling lines were shielded), against 62.4 dB for the
+schematic bank. Four rearrangements were tried on scratch copies of the
+script and judged by the bank bench at typical, where the drawing as built
+reads 44.6 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Alias rejection at typical (dB)
+   * - buses in p and n pairs of one group, 4 um apart, pairs 8 um apart
+     - 42.9
+   * - the same with a grounded shield between pairs
+     - 44.6
+   * - pairs 12 um apart
+     - 43.8
+   * - units placed bank by bank instead of cell by cell
+     - 44.2
+
+None helped, so the coupling between neighbouring buses and between the plates
+of neighbouring banks (up to 18 fF between cell-3 groups of adjacent banks) is
+not what sets the margin. What remains is the wiring on each group node, 42 to
+92 fF to ground and 92 to 152 fF in all, whatever the group's unit count.
+Making it follow the unit count needs a group's halves close together, which
+the point-symmetric placement over two rows does not allow. The variants were
+not kept.
