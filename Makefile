@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all deps build layout channel impulse skew crossed compression test clean
+.PHONY: all deps build layout channel impulse skew crossed compression receiver-nf test clean
 
 all: build
 
@@ -56,6 +56,10 @@ crossed: deps build
 compression: deps build
 	$(PYTHON) -m measure.compression --corners typical,slow_cold --levels=-40,-30,-25,-20,-15 \
 	  --jobs 8 --out doc/compression.rst
+
+# receiver noise figure estimate from the last sign-off run's report, in doc/receiver_nf.rst
+receiver-nf: deps
+	$(PYTHON) -m measure.receiver_nf --report build/signoff/rio_sinc/report.json --out doc/receiver_nf.rst
 
 test: deps build
 	$(PYTHON) -m pytest -q tests
