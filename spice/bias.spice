@@ -54,6 +54,8 @@ Xc_cas vcasn vss cap_cmim w=20u l=20u
 Xmn_bp dbp nref vss vss sg13_lv_nmos w=34u l=0.7u ng=4
 Xmn_bp_cas vbp vcasn dbp vss sg13_lv_nmos w=7u l=0.5u ng=1
 * wide for a low overdrive, so the buffers' current sources stay saturated at 1.08 V
+* the start-up bench copies this diode at its own size, so the buffers set their
+* current by the width of their sources instead
 Xmp_bp vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
 
 * lnta load reference, 2.4 times the reference current at the lnta load length
