@@ -8,6 +8,7 @@ rio-sinc whole channel: two tones at -40 dBm (pin_dbm), sequencer RTL through d_
 .include spice/out_buffer.spice
 .include spice/rio_sinc.spice
 .include benches/rf_match.inc
+.include benches/start_at_vcm.inc
 .include benches/sequencer_rtl.inc
 
 .param fc=433.92e6

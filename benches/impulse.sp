@@ -8,6 +8,7 @@ rio-sinc sinc^2 coefficients referred to dec: multitone input, fit of the I outp
 .include spice/out_buffer.spice
 .include spice/rio_sinc.spice
 .include benches/rf_match.inc
+.include benches/start_at_vcm.inc
 .include benches/sequencer_rtl.inc
 
 .param fc=433.92e6

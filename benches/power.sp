@@ -8,6 +8,7 @@ rio-sinc supply power: whole channel with the synthesised sequencer on standard-
 .include spice/out_buffer.spice
 .include spice/rio_sinc.spice
 .include benches/rf_match.inc
+.include benches/start_at_vcm.inc
 .include build/rtl/sequencer_synth.spice
 
 .param fc=433.92e6

@@ -8,6 +8,7 @@ rio-sinc charge-sharing residue: quiet input, bank 0 of the I path charged to 0.
 .include spice/out_buffer.spice
 .include spice/rio_sinc.spice
 .include benches/rf_match.inc
+.include benches/start_at_vcm_settle.inc
 .include benches/sequencer_rtl.inc
 
 .param fc=433.92e6

@@ -8,7 +8,7 @@ xn2 mid inb vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 xp2 mid inb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
 xn3 outb mid vss vss sg13_lv_nmos w=10u l=0.13u ng=4
 xp3 outb mid vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-* last stage drives 96 um of switch gates and the line
+* last stage drives 144 um of switch gates and the line
 xn4 out outb vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 xp4 out outb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
 cw out vss 30f
@@ -21,11 +21,12 @@ xs0n decn go_pos s0n vss sg13_lv_nmos w=24u l=0.13u ng=4
 xs1p decp go_neg s1n vss sg13_lv_nmos w=24u l=0.13u ng=4
 xs1n decn go_neg s1p vss sg13_lv_nmos w=24u l=0.13u ng=4
 * history switches sit behind the pairs, off dec: straight onto both nodes, which is crossed on I- seen from dec
-* 24u: with a 32u select, 60 ps of charge sharing at slow_cold
-xhp s0p go_pos hp vss sg13_lv_nmos w=24u l=0.13u ng=4
-xhn s0n go_pos hn vss sg13_lv_nmos w=24u l=0.13u ng=4
-xhxp s1p go_neg hp vss sg13_lv_nmos w=24u l=0.13u ng=4
-xhxn s1n go_neg hn vss sg13_lv_nmos w=24u l=0.13u ng=4
+* 48u: at 24u the extracted bank left 1.37% of a step at slow_cold once the sampling network
+* started at its steady common mode
+xhp s0p go_pos hp vss sg13_lv_nmos w=48u l=0.13u ng=8
+xhn s0n go_pos hn vss sg13_lv_nmos w=48u l=0.13u ng=8
+xhxp s1p go_neg hp vss sg13_lv_nmos w=48u l=0.13u ng=8
+xhxn s1n go_neg hn vss sg13_lv_nmos w=48u l=0.13u ng=8
 * floating history capacitor, 12 units, top plates split between the plates for symmetry
 xch0 hp hn cap_cmim w=8.11u l=8.11u
 xch1 hp hn cap_cmim w=8.11u l=8.11u

@@ -62,3 +62,18 @@ line sees ground on both sides (149 to 157 fF to ground, under 5 fF to any
 other net). The settle bench then read 0.40% at slow_cold on the extraction, and
 0.38% with the shunt of the first fix
 (``signoff sim signoff/rio_sinc.toml settle --corner slow_cold``).
+
+Steady common mode
+------------------
+
+Cause. Both runs above started the sampling network near 0 V, and vcm sagged
+under the first resets (see the note on the common mode at the start of the
+channel run), so the switches had more overdrive than in steady state. With
+every floating node started at vcm the same bench read 1.37% at slow_cold.
+The cell met the history capacitor within 0.1 mV by the middle of the window
+and then drifted 0.5 mV away, a share of the current that the LNTA load drains
+through the history switch and the select.
+
+Fix. The history switches are 48 um (8 fingers) instead of 24 um, and the
+bench read 0.49% at slow_cold. The LO drivers were left as they are, so their
+last stage now drives 144 um of gates.

@@ -43,7 +43,7 @@ the old sizing the bench reads 0.093 V at slow_cold against 0.089 V in the
 channel.
 
 The bench has no row in the sign-off configuration. It runs in ngspice from the
-worktree root behind the corner header of a ``signoff sim`` run (the model
+project root behind the corner header of a ``signoff sim`` run (the model
 ``.lib`` lines, ``.option``, ``.temp`` and ``.param vdd``), with
 ``SPICE_USERINIT_DIR`` set to the ``spice`` folder that run writes.
 
