@@ -65,7 +65,7 @@ receiver-nf: deps
 # power and impulse runs all start at once, so no long run waits for a core
 test: deps build
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory -j2 -O target signoff-sinc-core signoff-channel
+	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-sinc-core signoff-channel
 
 signoff-sinc-core:
 	$(SIGNOFF) run signoff/sinc_core.toml

@@ -195,18 +195,13 @@ rejection.
 Channel benches on the extraction
 ---------------------------------
 
-With the layout key in the channel configuration (a ``[[cell]]`` entry for
-``sinc_core`` with ``parasitics = "c"``), both paths run on this extraction.
-``signoff sim signoff/rio_sinc.toml channel --corner typical --samples 0``
-printed a conversion gain of 20.91 dB and an alias rejection of 67.2 dB (the
-schematic bank gives 20.22 dB and 61.4 dB), in 1,178 s of CPU, against the
-10 minutes budgeted for the channel run.
-
-The settle bench on the same extraction, with its probes renamed to the flat
-names (``xsinci.xbank0_xc0_ap``), read a residue of 33.6% at slow_cold,
-because its operating point with the ``.ic`` lines failed and the cells
-started near vcm. A copy that starts from the ``.ic`` values with ``uic`` and
-releases reset at 30 ns read 30.1%, against 0.18% on the schematic bank
-(``signoff sim`` of scratch copies of the deck at slow_cold). The cause is
-not found yet; the coupling between neighbouring group buses is suspected.
-Until it is, the layout key stays out of the channel configuration.
+The channel configuration gives ``sinc_core`` its layout (a ``[[cell]]`` entry
+with ``parasitics = "c"``), so the channel, settle, power and impulse benches
+run on this extraction in both paths. Their probes use the extraction's flat
+names (``xdut.xsinci.xbank0_xc0_ap``). Three changes were needed before the
+extraction gave sound figures, each with its note: the transient decks select
+KLU and a 1 Gohm shunt, because the operating point otherwise failed and the
+LNTA started with its outputs at the supply; the sampling and gate lines are
+shielded, because the n1 bus kicked the n0 bus in the middle of a window; and
+every floating node of the sampling network starts at vcm, because vcm sagged
+under the first resets and the common mode drifted through the record.
