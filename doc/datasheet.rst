@@ -75,7 +75,7 @@ Blocks
        bulk on its source, start-up on both mirror gates, cascoded mirrors, vcm = vdd/4, the CMFB amplifier
    * - ``sampler``
      - four LO drivers, 2 pF coupling capacitors, 24 um sampling pairs, the two rotated 1.2 pF history capacitors
-       behind them, the clk2 gate and the lo_half latch (set by lo_ip, cleared by lo_in), with a twin of the latch's
+       behind them on 48 um switches, the clk2 gate and the lo_half latch (set by lo_ip, cleared by lo_in), with a twin of the latch's
        gates on the Q drivers so that all four LO drivers carry the same load
    * - ``sinc_core``
      - three banks of four cells of four 100 fF units a side, each unit drawn as two 50 fF halves, one node and
@@ -84,13 +84,17 @@ Blocks
    * - ``sinc_drivers``
      - 21 two-stage inverter drivers
    * - ``out_buffer``
-     - PMOS source follower in its own n-well, four times the 43 uA vbp reference at typical (about 170 uA)
+     - PMOS source follower (384 um) in its own n-well, on a current source of three units of the vbp diode
+       (about 120 uA at typical)
 
 Performance
 -----------
 
-Figures from the schematic (the sinc² bank with estimated bus loads), sign-off
-run of ``.ci/run``, one run for each bench and corner:
+Figures from the sign-off run of ``.ci/run``, one run for each bench and
+corner. The channel, settle and power benches simulate the extracted sinc²
+bank in both paths (capacitance only) with the other blocks from the
+schematic. The LNTA benches (lnta_terms, noise, match, stability, startup,
+iip3) are schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -104,39 +108,39 @@ run of ``.ci/run``, one run for each bench and corner:
      - fast_hot
    * - Conversion gain (dB)
      - channel
-     - 22.23
-     - 21.74
-     - 20.48
-     - 23.10
-     - 22.20
+     - 21.04
+     - 20.50
+     - 19.32
+     - 21.95
+     - 21.01
    * - Alias rejection (dB)
      - channel
-     - 59.78
-     - 54.81
-     - 58.31
-     - 59.95
-     - 62.36
+     - 61.92
+     - 65.12
+     - 65.19
+     - 62.15
+     - 60.54
    * - I/Q gain difference (dB)
      - channel
-     - 0.001
-     - 0.066
-     - 0.023
-     - 0.049
-     - 0.045
+     - 0.006
+     - 0.009
+     - 0.035
+     - 0.057
+     - 0.007
    * - Wanted sideband over image (dB)
      - channel
-     - 42.8
-     - 43.5
-     - 40.0
-     - 44.2
-     - 42.0
+     - 43.4
+     - 44.9
+     - 41.7
+     - 43.2
+     - 43.0
    * - Buffer current-source margin (V)
      - channel
-     - 0.292
-     - 0.190
-     - 0.155
-     - 0.444
-     - 0.375
+     - 0.330
+     - 0.177
+     - 0.207
+     - 0.453
+     - 0.468
    * - LNTA output CM error (mV)
      - lnta_terms
      - +2
@@ -175,13 +179,13 @@ run of ``.ci/run``, one run for each bench and corner:
    * - Charge-sharing residue (%)
      - settle
      -
-     - 0.19
+     - 0.49
      -
      -
      -
    * - Supply power (mW)
      - power
-     - 6.11
+     - 6.50
      -
      -
      -
@@ -196,15 +200,15 @@ run of ``.ci/run``, one run for each bench and corner:
 
 Four mismatch samples of the channel at typical (``.option seed`` 1 to 4 with
 the kit's mismatch models of the MOS devices, resistors and capacitors, every
-unit capacitor its own instance) gave 21.98 to 22.23 dB of gain and 58.6 to
-60.5 dB of alias rejection. The gain spreads 2.62 dB over the five corners
+unit capacitor its own instance, the extracted bank) gave 20.80 to 21.02 dB of
+gain and 61.5 to 63.5 dB of alias rejection. The gain spreads 2.64 dB over the five corners
 (goal ``gain_spread_db``, limit 4 dB). The bias reaches its working current
 8 to 29 ns after the reference nodes are released from the stuck state, and
 the copy of the reference current then lies inside the 25 to 100 uA window
 at every corner.
 
 The output spectrum of the channel run at typical in the sign-off run above
-(schematic, two tones of -40 dBm, 64 output samples) is
+(extracted bank, two tones of -40 dBm, 64 output samples) is
 ``doc/channel_spectrum.png``: the in-channel
 tone in bin 1 at 3.39 MHz, the alias tone in bin 2, and the LNTA's
 third-order product of the two tones folded into bin 3.
@@ -231,28 +235,31 @@ alone (bank bench, two tones as held samples, 32-sample FFT):
      - fast_cold
      - fast_hot
    * - Bank alias rejection (dB, extracted)
-     - 43.45
-     - 45.63
-     - 44.76
-     - 41.80
-     - 42.23
+     - 44.64
+     - 46.79
+     - 47.22
+     - 42.65
+     - 42.85
 
 The largest offset of a coefficient group's centroid from the array's is
-1.7e-13 um (row ``unit_centroid``, from the drawn positions). The channel
-benches still simulate the schematic bank with estimated bus loads, because
-the settle bench on the extraction reads a residue far above its limit
-(``doc/notes/bank_settle_ic.rst``); this stands on ``signoff/pending``.
+1.7e-13 um (row ``unit_centroid``, from the drawn positions). The channel,
+settle and power benches of the channel configuration simulate this
+extraction in both paths (``doc/layout.rst``). The bank's margin over its
+40 dB is small because the wiring on each group node does not follow the
+group's unit count. Four rearrangements of the buses and units did not
+improve it (``doc/notes/bank_wiring.rst``). In the whole channel the history
+capacitor's IIR and the integration window add their rejection, and the
+alias rejection is 60.5 dB or more at every corner.
 
 Input compression
 -----------------
 
 ``make compression`` ran the channel bench with both tones swept from -40 to
--15 dBm each, at typical and slow_cold, on the schematic bank with estimated
-bus loads (``doc/compression.rst``). The gain falls by 1 dB at -24.4 dBm per
-tone at typical and at -27.1 dBm at slow_cold. At that level the output
-buffers' current sources keep 0.128 V (typical) and 0.092 V (slow_cold) above
-saturation. The slow_cold figure is short of the 0.1 V that the plan asks for a
-full-scale output and stands on ``signoff/pending``.
+-15 dBm each, at typical and slow_cold, on the extracted bank
+(``doc/compression.rst``). The gain falls by 1 dB at -24.4 dBm per tone at
+typical and at -28.8 dBm at slow_cold. At that level the output buffers'
+current sources keep 0.189 V (typical) and 0.114 V (slow_cold) above
+saturation, against the 0.1 V that the plan asks for a full-scale output.
 
 Crossed corners
 ---------------
@@ -264,27 +271,52 @@ and hot; fast and hot at 1.08 V with each of the four pairings of the
 resistor and capacitor corners; and fast and cold with high-corner passives.
 It then runs the channel at the two crossings whose predicted gain from
 ``lnta_terms`` is lowest and highest. The table is
-``doc/crossed_corners.rst``, from schematic runs. A row that applies only at
+``doc/crossed_corners.rst``, with the extracted bank in the settle and channel
+runs. A row that applies only at
 one locked corner (``s11_typical``, ``settling``, ``function_typical``) is
 printed at every crossing as signoff judged it, so its limit is a reference
 there rather than a requirement.
 
-In the run of ``make crossed`` on the final schematic, every LNTA and bias
-row held at every crossing: S11 -8.4 dB at worst, noise figure 4.37 dB at
-worst, phase margin 56 deg or more, start-up within 52 ns, output CM within
-25 mV. The channel at the crossings of least and most predicted gain gave
-20.02 dB (fast_hot_1v08_low_r_high_c) and 22.89 dB (slow_cold_low_rc), with
-64.2 and 50.7 dB of alias rejection, so the gain over the locked corners and
-these crossings together spans 3.1 dB. The settle bench read 1.03 to 1.32% at
-four of the five hot crossings at 1.08 V, above the 1% that the specification
-sets at slow_cold, and could not run at slow_cold_low_rc and
-fast_cold_high_rc, where its initial charge was lost in a failed operating
-point. Both stand on ``signoff/pending``.
+In the run of ``make crossed`` on the final design, every LNTA and bias row
+held at every crossing: S11 -8.4 dB at worst, noise figure 4.37 dB at worst,
+phase margin 56 deg or more, start-up within 52 ns, output CM within 25 mV.
+The settle bench read 0.37 to 0.65% at the seven crossings. The channel at the
+crossings of least and most predicted gain gave 18.98 dB
+(fast_hot_1v08_low_r_high_c) and 21.58 dB (slow_cold_low_rc), with 66.2 and
+61.3 dB of alias rejection, so the gain over the locked corners and these
+crossings together spans 2.97 dB. ``s11_typical`` reads -8.4 dB at two hot
+crossings at 1.08 V, where its -10 dB typical-only limit does not apply.
 
 Estimates
 ---------
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise figure is the LNTA's with the match, from ``.noise``.
-The receiver noise figure adds the sampling capacitors' kT/C and is not
-computed yet.
+The receiver noise figure adds the kT/C noise of the sinc² cells and the
+output hold, referred to the source through the conversion gain, by the method
+of Latiri, *Architecture and design of a reconfigurable RF sampling receiver*,
+Appendix B. ``make receiver-nf`` computed it from the sign-off run above
+(``doc/receiver_nf.rst``). It is an estimate: noise folded in from the alias
+bands, the buffers and LO phase noise are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - LNTA noise figure (dB, schematic .noise)
+     - 3.53
+     - 3.10
+     - 4.51
+     - 2.81
+     - 4.24
+   * - Receiver noise figure, estimate (dB)
+     - 5.04
+     - 4.57
+     - 6.70
+     - 3.98
+     - 5.92

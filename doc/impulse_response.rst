@@ -8,8 +8,9 @@ Each sample is referred to dec with the sign of the pair that fed its cell,
 read off dec by correlation over all of that cell's windows. The fit has
 eight taps and the output hold factor, over 43 output samples.
 
-Result of the schematic run at typical (post script applied to the run's
-record, ``build/signoff/rio_sinc.sim.impulse/spec/impulse/typical``):
+Result of a run at typical on the schematic bank, before the channel
+configuration took the drawn bank's extraction (post script applied to the
+run's record):
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +53,19 @@ A first version of the fit took each sample's value from dec itself. dec also
 carries the drop of the LNTA current across the sampling pair and select,
 which reached half of the sample in some windows, and the fitted taps were
 wrong. The cells' own voltages are used now, and dec gives only the sign.
+
+On the extracted bank
+---------------------
+
+The same bench on the extracted bank (``signoff sim signoff/rio_sinc.toml
+impulse --corner typical``, with the history switches at 48 um and the
+sampling network started at vcm) does not reproduce the plan. The fit over 12
+taps, newest first and scaled to the largest, reads -0.47, -0.60, -0.86, -0.89,
+-1.04, 0.00, -2.93, +1.40, -4.00, +1.88, -2.11, +0.89, with a hold factor of
+0.333 and 0.28% of the output unexplained. The oldest seven have the planned
+alternation but not the planned sizes, and the five newest, samples taken
+after the read that forms the output, carry up to a quarter of the largest
+tap. The cause is not found, and the item stands on ``signoff/pending``. On the
+same extraction the bank bench reads 42.65 to 47.22 dB of alias rejection and
+the channel 60.54 to 65.19 dB (sign-off run), and an earlier run of this bench
+with the history switches at 24 um gave a fit of the same kind.

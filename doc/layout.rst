@@ -145,18 +145,16 @@ Checks
 
 ``signoff run signoff/sinc_core.toml`` ends SIGNOFF PASS: DRC in the kit's
 KLayout decks (density excepted) and LVS pass, the extraction is capacitance
-only, the area is 249,620 um², and the planted fault is caught by
-``unit_centroid``. The extraction holds 126 transistors and about 2,300 wiring
-capacitors. The wiring on a group node is 90 to 150 fF, of which 32 to 59 fF
-couples to other groups' buses.
+only, the area is 264,370 um², and the planted fault is caught by
+``unit_centroid``. The extraction holds 126 transistors and 2,249 wiring
+capacitors. The wiring on a group node is 92 to 152 fF, of which 42 to 92 fF
+is to ground, and each sampling line carries 149 to 157 fF to ground.
 
 The bank bench (``benches/bank.sp``) drives the extracted bank's sampling nodes
 with held samples of two tones of 50 mV differential peak through about
 300 ohm of rppd, clocks it from the sequencer RTL through the phase drivers,
-and takes a 32-sample FFT of the held output. Figures of
-``signoff sim signoff/sinc_core.toml bank`` at each corner, on the extraction,
-with the CPU time of the whole command. The whole ``signoff run`` printed the
-same rejection figures.
+and takes a 32-sample FFT of the held output. Figures of the sign-off run of
+``.ci/run``, on the extraction:
 
 .. list-table::
    :header-rows: 1
@@ -164,33 +162,29 @@ same rejection figures.
    * - Corner
      - Alias rejection (dB)
      - In-channel gain (dB)
-     - CPU time (s)
    * - typical
-     - 43.5
-     - -0.70
-     - 133
+     - 44.64
+     - -0.64
    * - slow_cold
-     - 45.6
-     - -0.73
-     - 154
+     - 46.79
+     - -0.69
    * - slow_hot
-     - 44.8
-     - -0.76
-     - 171
+     - 47.22
+     - -0.70
    * - fast_cold
-     - 41.8
-     - -0.68
-     - 166
+     - 42.65
+     - -0.61
    * - fast_hot
-     - 42.2
-     - -0.74
-     - 178
+     - 42.85
+     - -0.65
 
-The row ``bank_alias_rejection`` needs 40 dB. The schematic bank, with no
-wiring, gave 62.4 dB at typical in a scratch copy of the same deck, and the
-per-half drawing 55.4 to 66.7 dB. The shared bus spans the whole array, so its
-capacitance is not in proportion to the group's unit count, and that sets the
-rejection.
+The row ``bank_alias_rejection`` needs 40 dB. The five runs took 328 s of wall
+time side by side, with the channel sign-off on the same cores, and about
+150 s alone. The schematic bank, with no wiring, gave 62.4 dB at typical in a
+scratch copy of the same deck, and the per-half drawing 55.4 to 66.7 dB. The
+shared bus spans the whole array, so its capacitance is not in proportion to
+the group's unit count, and that sets the rejection
+(``doc/notes/bank_wiring.rst``).
 
 Channel benches on the extraction
 ---------------------------------

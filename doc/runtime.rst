@@ -338,3 +338,45 @@ most of the run. ngspice's total analysis time of each run:
 Every channel run misses the budget of 10 minutes, and the whole run misses
 30 minutes; both stand on ``signoff/pending``. The channel on the extracted
 bank took 19.6 minutes at typical (``doc/layout.rst``).
+
+Extracted bank
+--------------
+
+Since the channel configuration gives ``sinc_core`` its layout, the channel,
+settle and power runs carry the extraction's 2,249 wiring capacitors a path,
+and the transient decks select KLU (``doc/notes/bank_settle_ic.rst``). Alone
+at typical the channel run took 15.8 minutes (22,731 accepted and 5,550
+rejected time points, 80% of the time in device evaluation), the power run
+6.1 minutes and the impulse run 11.0 minutes (``signoff sim`` at typical,
+with four to six other simulations on the machine).
+
+``make test`` runs both sign-offs side by side, and the channel's with 12 jobs,
+so that its nine channel runs and the power run all start at once instead of
+one channel run waiting for a core. In the sign-off run of ``.ci/run`` on the
+extracted bank the whole CI took 22.7 minutes of wall time on 8 cores, with
+these total analysis times (twelve simulations sharing the cores at first):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Minutes
+   * - channel, typical
+     - 20.3
+   * - channel, slow_cold
+     - 19.8
+   * - channel, slow_hot
+     - 19.1
+   * - channel, fast_cold
+     - 21.3
+   * - channel, fast_hot
+     - 19.1
+   * - channel, four mismatch samples at typical
+     - 20.0 to 20.5
+   * - power, typical
+     - 9.0
+   * - settle, slow_cold
+     - 3.4
+
+The whole CI meets its 30 minutes. Every channel run misses its 10 minutes
+and stands on ``signoff/pending``.

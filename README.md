@@ -29,9 +29,10 @@ sampling receiver*, sections 4.4 to 4.6 and 5.3 to 5.6.
 
 All figures are from the sign-off run of `.ci/run` (`signoff run` of
 `signoff/sinc_core.toml`, verdict SIGNOFF PASS, and of `signoff/rio_sinc.toml`,
-verdict SIGNOFF OPEN), bench by bench as named. The channel rows are from the
-schematic, with estimated bus loads on the sinc² arrays; the bank row is from
-the extracted layout of the drawn bank. Corners:
+verdict SIGNOFF OPEN), bench by bench as named. The channel, settle and power
+benches simulate the extracted sinc² bank (capacitance only) in both paths,
+with the other blocks from the schematic; the LNTA benches are schematic; the
+bank row is from the extracted bank alone. Corners:
 typical (tt, 1.20 V, 27 C), slow_cold and slow_hot (ss with the high resistor
 and capacitor corners, 1.08 V, -40 and 125 C), fast_cold and fast_hot (ff with
 the low ones, 1.32 V). The figure given is the worst over the corners that the
@@ -39,23 +40,23 @@ row names; a row marked open stands on `signoff/pending`.
 
 | Row | Bench | Limit | Worst (where) | Range over corners | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical (function_typical) | channel | at least 14 dB | 22.23 dB | | met |
-| Conversion gain | channel | at least 14 dB | 20.48 dB (slow_hot) | 20.48 to 23.10 dB | met |
-| Gain spread over corners | channel | at most 4 dB | 2.62 dB | | met |
-| Alias rejection | channel | at least 40 dB | 54.81 dB (slow_cold) | 54.81 to 62.36 dB | met |
-| Alias rejection, 4 mismatch samples | channel | at least 40 dB | 58.61 dB | 58.61 to 60.52 dB | met |
-| Bank alias rejection, extracted bank | bank | at least 40 dB | 41.80 dB (fast_cold) | 41.80 to 45.63 dB | met |
+| Conversion gain, typical (function_typical) | channel | at least 14 dB | 21.04 dB | | met |
+| Conversion gain | channel | at least 14 dB | 19.32 dB (slow_hot) | 19.32 to 21.95 dB | met |
+| Gain spread over corners | channel | at most 4 dB | 2.64 dB | | met |
+| Alias rejection | channel | at least 40 dB | 60.54 dB (fast_hot) | 60.54 to 65.19 dB | met |
+| Alias rejection, 4 mismatch samples | channel | at least 40 dB | 61.50 dB | 61.50 to 63.54 dB | met |
+| Bank alias rejection, extracted bank | bank | at least 40 dB | 42.65 dB (fast_cold) | 42.65 to 47.22 dB | met |
 | Group centroid offset, drawn bank | centroid | at most 0.5 um | 1.7e-13 um | | met |
-| I/Q gain difference | channel | at most 1 dB | 0.07 dB (slow_cold) | | met |
-| Wanted sideband over image, I + jQ | channel | at least 20 dB | 40.0 dB (slow_hot) | | met |
-| Buffer current-source margin | channel | at least 0.1 V | 0.155 V (slow_hot) | 0.155 to 0.444 V | met |
+| I/Q gain difference | channel | at most 1 dB | 0.057 dB (fast_cold) | | met |
+| Wanted sideband over image, I + jQ | channel | at least 20 dB | 41.7 dB (slow_hot) | | met |
+| Buffer current-source margin | channel | at least 0.1 V | 0.177 V (slow_cold) | 0.177 to 0.468 V | met |
 | LNTA output common mode against vdd/2 | lnta_terms | within 50 mV | -21 mV (slow_cold) | -21 to +25 mV | met |
-| Charge-sharing residue | settle | at most 1% at slow_cold | 0.19% | | met |
+| Charge-sharing residue | settle | at most 1% at slow_cold | 0.49% | | met |
 | LNTA noise figure with the match | noise | at most 5 dB | 4.51 dB (slow_hot) | 2.81 to 4.51 dB | met |
 | S11, 425 to 443 MHz, typical | match | at most -10 dB | -14.95 dB | | met |
 | S11, 425 to 443 MHz | match | at most -7 dB | -7.87 dB (fast_hot) | -14.95 to -7.87 dB | met |
 | LNTA IIP3 (stretch) | iip3 | at least -20 dBm | -13.1 dBm (typical) | | met |
-| Supply power, sequencer included | power | at most 16 mW | 6.11 mW (typical) | | met |
+| Supply power, sequencer included | power | at most 16 mW | 6.50 mW (typical) | | met |
 | Select pulses missing or extra, selects overlapping | power | none | none (typical) | | met |
 | CMFB loop phase margin | stability | at least 45 deg | 51.4 deg (fast_cold) | 51.4 to 67.1 deg | met |
 | Bias start-up from the stuck state | startup | at most 5 us | 0.029 us (fast_hot) | 0.008 to 0.029 us | met |
@@ -63,19 +64,19 @@ row names; a row marked open stands on `signoff/pending`.
 | Model agreement, model Monte Carlo | model | at most 1 dB, at least 40 dB | not built | | open |
 | Routed slack and route violations | flow | no negative slack, no violation | not built | | open |
 
-The channel benches still simulate the schematic sinc² bank: the drawn bank
-passes its own configuration, but the settle bench on its extraction reads a
-residue far above its limit, and the item stands on `signoff/pending`
-(`doc/layout.rst`). The sinc² coefficients referred to dec, fitted from the
-multitone run of `make impulse` at typical, are in `doc/impulse_response.rst`.
+The receiver noise figure, the LNTA's with the kT/C of the sinc² cells and
+output hold added, is an estimate of 5.0 dB at typical and 4.0 to 6.7 dB over
+the corners (`doc/receiver_nf.rst`). The sinc² coefficients referred to dec,
+fitted from the multitone run of `make impulse` at typical, are in
+`doc/impulse_response.rst`.
 
 ## Use
 
 Two commands do all the set-up and checking on a machine with the tools
 below, and install the Python packages that the measurements import. The
-first runs the whole channel at the typical corner (about 15 minutes) and
+first runs the whole channel at the typical corner (about 16 minutes) and
 writes its output spectrum to `doc/channel_spectrum.png`; the second runs the
-tests and the whole sign-off (36 minutes on 8 cores).
+tests and the whole sign-off (23 minutes on 8 cores).
 
 ```
 make channel
@@ -83,13 +84,15 @@ make test
 ```
 
 `make test` runs the measurement tests (pytest) and then
-`signoff run signoff/sinc_core.toml` and `signoff run signoff/rio_sinc.toml`.
-Longer sweeps are make targets whose results are committed: `make crossed`
-(block benches at crossings outside the locked corners,
-`doc/crossed_corners.rst`), `make compression` (gain against input level,
-`doc/compression.rst`), `make skew` (settle runs with lo_qp 100 ps early and
-late) and `make impulse` (`doc/impulse_response.rst`). `.ci/run` installs what the project uses
-from Debian and PyPI and calls `make test`.
+`signoff run signoff/sinc_core.toml` and `signoff run signoff/rio_sinc.toml`
+side by side, printing each when it ends. Longer sweeps are make targets whose
+results are committed: `make crossed` (block benches at crossings outside the
+locked corners, `doc/crossed_corners.rst`), `make compression` (gain against
+input level, `doc/compression.rst`), `make skew` (settle runs with lo_qp
+100 ps early and late) and `make impulse` (`doc/impulse_response.rst`).
+`make receiver-nf` writes the receiver noise-figure estimate of the last
+sign-off run to `doc/receiver_nf.rst`. `.ci/run` installs what the project
+uses from Debian and PyPI and calls `make test`.
 
 ## Tools
 
@@ -108,8 +111,8 @@ on `signoff/pending`, the list of what is not met yet.
 |---|---|
 | `spice/` | one SPICE subcircuit a block: `lnta`, `bias`, `sampler`, `sinc_core`, `sinc_drivers`, `out_buffer`, and the top level `rio_sinc` |
 | `rtl/` | the sequencer, its self-checking testbench, the d_cosim wrapper and the synthesis script |
-| `benches/` | ngspice testbenches: channel, settle, match, noise, iip3, stability, startup, lnta_terms, power, impulse, bank; the crossings outside the locked corners |
-| `measure/` | the measurements the benches' post scripts print (FFT, S11, noise figure, phase margin, start-up, IIP3, settling, bank FFT, unit centroids), and the sweeps of `make crossed` and `make compression` |
+| `benches/` | ngspice testbenches: channel, settle, match, noise, iip3, stability, startup, lnta_terms, power, impulse, bank, buffer; the start-up switches of the floating nodes and their generator; the crossings outside the locked corners |
+| `measure/` | the measurements the benches' post scripts print (FFT, S11, noise figure, phase margin, start-up, IIP3, settling, bank FFT, unit centroids), the receiver noise-figure estimate, and the sweeps of `make crossed` and `make compression` |
 | `layout/` | the Magic script that draws the I-path `sinc_core` bank, and its picture |
 | `signoff/` | the sign-off configurations (`rio_sinc.toml` for the channel, `sinc_core.toml` for the drawn bank), their locked limits and the pending list |
 | `tests/` | tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
