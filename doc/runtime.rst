@@ -303,8 +303,8 @@ few short steps, and each point takes about four Newton iterations of 8 ms.
 No option tried removes another third without the loss of rejection that
 trapezoidal integration showed. The power run meets its budget.
 
-Sign-off run
-------------
+Sign-off run on the schematic bank
+----------------------------------
 
 The sign-off run of ``.ci/run`` on an 8-core machine (fresh clone, empty
 HOME) took 36.1 minutes of wall time in all, against the plan's 30. The

@@ -150,3 +150,11 @@ run:
 The new runs were ``signoff sim signoff/rio_sinc.toml channel --corner
 slow_cold --at pin_dbm=-27 --samples 0`` and ``signoff sim
 signoff/rio_sinc.toml channel --corner typical --samples 0``.
+
+These channel runs started the sampling network near 0 V, and their filter
+outputs sat below their steady common mode (see the note on the common mode at
+the start of the channel run), which made the margins read high. With the
+network started at vcm, on the extracted bank, ``make compression`` put the
+1 dB compression point at -28.8 dBm per tone at slow_cold and read 0.114 V of
+margin there, and 0.189 V at -24.4 dBm at typical (``doc/compression.rst``),
+so the floor is still met.
