@@ -40,7 +40,7 @@ Ports
      - the sequencer's phases, active high
    * - out_ip, out_in, out_qp, out_qn
      - output
-     - buffered filter outputs, common mode 0.72 to 0.84 V, for 0.3 pF loads
+     - buffered filter outputs, one PMOS follower |vgs| above the filter outputs, for 0.3 pF loads
 
 The sequencer (``rtl/sequencer.sv``) takes clk2, lo_half and rst_n and drives
 the 42 phases. Its bit map is:
