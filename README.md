@@ -76,7 +76,7 @@ Two commands do all the set-up and checking on a machine with the tools
 below, and install the Python packages that the measurements import. The
 first runs the whole channel at the typical corner (about 16 minutes) and
 writes its output spectrum to `doc/channel_spectrum.png`; the second runs the
-tests and the whole sign-off (23 minutes on 8 cores).
+tests and the whole sign-off (20 to 23 minutes on 8 cores).
 
 ```
 make channel
