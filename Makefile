@@ -62,7 +62,7 @@ receiver-nf: deps
 	$(PYTHON) -m measure.receiver_nf --report build/signoff/rio_sinc/report.json --out doc/receiver_nf.rst
 
 # both sign-offs side by side, each printed when it ends; the channel's nine long runs and the
-# power and impulse runs all start at once, so no long run waits for a core
+# power run all start at once, so no long run waits for a core
 test: deps build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-sinc-core signoff-channel

@@ -65,13 +65,6 @@ xadc2 out_in 0 cap_cmim w=14.1u l=14.1u
 xadc3 out_qp 0 cap_cmim w=14.1u l=14.1u
 xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 
-* the nodes that only off switches reach (cells, history capacitors, sampling lines) are all but
-* floating in the operating point, which then fails on the extracted bank at the cold corners, and
-* ngspice's 10 us pseudo-transient fallback leaves the LNTA gates short of their 5 us bias time
-* constant. KLU and 1 Gohm from every node to ground make it converge. The shunt drains at most
-* 1.4e-4 of a cell's charge over its longest hold.
-.option klu rshunt=1e9
-
 * ngspice cuts trtol to 1 wherever XSPICE devices are present, which doubles the time points;
 * the bridges' edges are breakpoints already, so the analog default is kept
 .option xtrtol=7

@@ -65,13 +65,6 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 
 * The LO and phase edges set breakpoints, and truncation error sets the step between them, so
 * no maximum step is given. reltol 2e-3 as in the channel run.
-* the nodes that only off switches reach (cells, history capacitors, sampling lines) are all but
-* floating in the operating point, which then fails on the extracted bank at the cold corners, and
-* ngspice's 10 us pseudo-transient fallback leaves the LNTA gates short of their 5 us bias time
-* constant. KLU and 1 Gohm from every node to ground make it converge. The shunt drains at most
-* 1.4e-4 of a cell's charge over its longest hold.
-.option klu rshunt=1e9
-
 .option reltol=2e-3
 .option xtrtol=7
 

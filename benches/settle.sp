@@ -60,8 +60,8 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 * bank 0 integrates first after reset and is not reset before it, so its cells keep this charge
 * until each shares it with the history capacitor in its own window. Ideal switches charge them in
 * the operating point and open at 1.5 ns, before reset is released; a top-level element reaches the
-* extracted bank's nodes by their flat names. (An .ic start is lost on the extraction, whose
-* operating point does not converge with the nodes clamped.)
+* extracted bank's nodes by their flat names. (The charge then does not hang on an .ic that the
+* operating point has to hold.)
 vcharge_p charge_p 0 {vdd/4+0.05}
 vcharge_n charge_n 0 {vdd/4-0.05}
 vcharge charge 0 pwl(0 1 1.5n 1 1.53n 0)
@@ -80,13 +80,6 @@ scharge_2bp xdut.xsinci.xbank0_xc2_bp charge_p charge 0 charge_switch
 scharge_2bn xdut.xsinci.xbank0_xc2_bn charge_n charge 0 charge_switch
 scharge_3ap xdut.xsinci.xbank0_xc3_ap charge_p charge 0 charge_switch
 scharge_3an xdut.xsinci.xbank0_xc3_an charge_n charge 0 charge_switch
-
-* the nodes that only off switches reach (cells, history capacitors, sampling lines) are all but
-* floating in the operating point, which then fails on the extracted bank at the cold corners, and
-* ngspice's 10 us pseudo-transient fallback leaves the LNTA gates short of their 5 us bias time
-* constant. KLU and 1 Gohm from every node to ground make it converge. The shunt drains at most
-* 1.4e-4 of a cell's charge over its longest hold.
-.option klu rshunt=1e9
 
 * a residue of 1% of a 0.1 V step is 1 mV: a tighter tolerance than the channel run
 .option reltol=1e-4

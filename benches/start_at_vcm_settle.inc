@@ -1,5 +1,12 @@
 * written by benches/start_at_vcm.py --skip xsinci.xbank0_; edit the script, not this file
 
+* the nodes that only off switches reach (cells, history capacitors, sampling lines) are all but
+* floating in the operating point, which then fails on the extracted bank at the cold corners, and
+* ngspice's 10 us pseudo-transient fallback leaves the LNTA gates short of their 5 us bias time
+* constant. KLU and 1 Gohm from every node to ground make it converge. The shunt drains at most
+* 1.4e-4 of a cell's charge over its longest hold.
+.option klu rshunt=1e9
+
 * floating nodes of the sampling network start at vcm
 * reached only through switches and coupling capacitors, they sit near 0 V in the operating point,
 * and the first resets of 25 pF of cells then pull vcm down by 80 mV, which its divider restores
