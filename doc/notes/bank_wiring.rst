@@ -52,7 +52,10 @@ bank) before this was mended.
 Smaller slips found by the checks: a Metal4 stub that stopped 50 nm short of
 its Via4 left every group open (LVS), and Via1 on a Metal1 stripe of 0.26 um
 with no endcap broke V1.c1 on 288 transistors until the stripe was lengthened
-by 50 nm.
+by 50 nm. When the lines were shielded, the shield below one row's last
+terminal line and the shield above the next row's first gate line stood
+0.1 um apart (M3.b, DRC). The read and reset rows now take no shield above
+their first gate line, where the one below the row before serves.
 
 The per-half nodes were later given up for their simulation time, and the
 group nodes came back with a bus per group that spans the whole array (see Run
