@@ -381,5 +381,8 @@ these total analysis times (twelve simulations sharing the cores at first):
 A second run of ``.ci/run`` on the commit with the final documents (the same
 circuits and benches, and the same figures) took 19.9 minutes of wall time,
 with 16.6 to 18.5 minutes for each channel run, 7.9 for power and 2.8 for
-settle. The whole CI meets its 30 minutes. Every channel run misses its 10
+settle. A third, on the commit that moved the solver options into the start
+include, took 22.4 minutes, with 18.6 to 21.0 minutes for each channel run,
+8.7 for power and 3.4 for settle, and again the same figures. The whole CI
+meets its 30 minutes. Every channel run misses its 10
 minutes and stands on ``signoff/pending``.
