@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all deps build layout channel impulse skew crossed compression receiver-nf test signoff-sinc-core signoff-channel clean
+.PHONY: all deps build layout channel impulse skew crossed compression receiver-nf datasheet test signoff-sinc-core signoff-channel clean
 
 all: build
 
@@ -60,6 +60,12 @@ compression: deps build
 # receiver noise figure estimate from the last sign-off run's report, in doc/receiver_nf.rst
 receiver-nf: deps
 	$(PYTHON) -m measure.receiver_nf --report build/signoff/rio_sinc/report.json --out doc/receiver_nf.rst
+
+# the datasheet's per-corner table from the last sign-off runs of both configurations
+datasheet: deps
+	$(PYTHON) -m measure.corner_table --out doc/corner_table.rst \
+	  --run signoff/rio_sinc.toml=build/signoff/rio_sinc --run signoff/sinc_core.toml=build/signoff/sinc_core \
+	  --source "logic=RTL in Icarus" --source "centroid=drawn layout"
 
 # both sign-offs side by side, each printed when it ends; the channel's nine long runs and the
 # power run all start at once, so no long run waits for a core

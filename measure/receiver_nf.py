@@ -30,14 +30,12 @@ Assumptions:
 """
 
 import argparse
-import csv
-import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from .noise import BOLTZMANN, RS, T0
+from .signoff_run import read_config, read_values
 from .sweep import FC
 from .wrdata import DataError
 
@@ -97,73 +95,14 @@ def receiver_nf_db(nf_db, gain_db, temperature, rate=OUTPUT_RATE, unit=UNIT, hol
 
 def corner_temperatures(config=CONFIG):
     """{corner: temperature in C} from the configuration and the files it includes."""
-    corners = {}
-    pending = [Path(config)]
-    while pending:
-        path = pending.pop()
-        try:
-            table = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DataError(f"{path}: cannot read the corners ({error})") from error
-        included = table.get("include", [])
-        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
-        for corner in table.get("corner", []):
-            if "name" not in corner or not isinstance(corner.get("temp"), (int, float)):
-                raise DataError(f"{path}: a [[corner]] without a name or a temperature")
-            corners[corner["name"]] = float(corner["temp"])
-    if not corners:
-        raise DataError(f"{config}: no [[corner]] entries")
-    return corners
-
-
-def finite(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise DataError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise DataError(f"{where}: not a finite number: {text!r}")
-    return value
+    corners = read_config(config)["corners"]
+    return {name: float(corner["temp"]) for name, corner in corners.items()}
 
 
 def run_figures(report):
     """(run, {corner: (nf_db, gain_db, netlist)}) of a sign-off run from its report.json and spec/values.csv."""
-    report = Path(report)
-    try:
-        run = json.loads(report.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise DataError(f"{report}: cannot read the report ({error})") from error
-    if not isinstance(run, dict) or not isinstance(run.get("figures"), dict) or "verdict" not in run:
-        raise DataError(f"{report}: not a signoff report (no verdict or figures)")
-
-    # the report holds each row's worst; every corner's value is in the run's table beside it
-    worst = {}
-    for row in (NF_ROW, GAIN_ROW):
-        names = [f"spec.{row}", f"spec.{row}.schematic"]
-        found = [run["figures"][name] for name in names if name in run["figures"]]
-        if not found:
-            raise DataError(f"{report}: no figure {names[0]}; the run did not measure row {row}")
-        worst[row] = finite(found[0], f"{report}: {names[0]}")
-
-    table = report.parent / "spec" / "values.csv"
-    values = {NF_ROW: {}, GAIN_ROW: {}}
-    try:
-        with open(table, newline="") as stream:
-            lines = list(csv.DictReader(stream))
-    except OSError as error:
-        raise DataError(f"{table}: cannot read ({error.strerror or error})") from error
-    for index, line in enumerate(lines, start=2):
-        if line.get("row") in values:
-            where = f"{table}:{index}"
-            if not line.get("where"):
-                raise DataError(f"{where}: no corner")
-            values[line["row"]][line["where"]] = (finite(line.get("value"), where), line.get("netlist") or "")
-
-    for row, by_corner in values.items():
-        if not by_corner:
-            raise DataError(f"{table}: no values of row {row}")
-        if not any(math.isclose(value, worst[row], rel_tol=1e-6) for value, _ in by_corner.values()):
-            raise DataError(f"{table}: row {row} does not hold the report's worst, {worst[row]:g}")
+    run, values = read_values(report, (NF_ROW, GAIN_ROW))
+    table = Path(report).parent / "spec" / "values.csv"
     if set(values[NF_ROW]) != set(values[GAIN_ROW]):
         raise DataError(f"{table}: rows {NF_ROW} and {GAIN_ROW} cover different corners")
 
