@@ -167,18 +167,24 @@ module rio_sinc_model;
         forever begin
             code = $fscanf(fd, "%s", key);
             if (code != 1) break;
-            if (key == "nodes") code = $fscanf(fd, "%d", node_count);
-            else if (key == "node") begin
+            if (key == "nodes") begin
+                code = $fscanf(fd, "%d", node_count);
+                need(code, 1, key);
+            end else if (key == "node") begin
                 code = $fscanf(fd, "%d %s", a, name);
+                need(code, 2, key);
                 node_name[a] = name;
             end else if (key == "capacitance") begin
                 code = $fscanf(fd, "%d %d %g", a, b, value);
+                need(code, 3, key);
                 add_branch(a, b, value, 0);
             end else if (key == "conductance") begin
                 code = $fscanf(fd, "%d %d %g", a, b, value);
+                need(code, 3, key);
                 add_branch(a, b, value, 1);
             end else if (key == "switch") begin
                 code = $fscanf(fd, "%d %d %s %d", a, b, name, k);
+                need(code, 4, key);
                 switch_a[switch_count] = a;
                 switch_b[switch_count] = b;
                 switch_kind[switch_count] = (name == "lo") ? 0 : (name == "i") ? 1 : (name == "q") ? 2 : -1;
@@ -187,44 +193,67 @@ module rio_sinc_model;
                 switch_count++;
             end else if (key == "drive") begin
                 code = $fscanf(fd, "%s", name);
+                need(code, 1, key);
                 drive_held = (name == "held");
             end else if (key == "tone") begin
                 code = $fscanf(fd, "%d %g %g %g", k, value, x, y);
+                need(code, 4, key);
                 tone_frequency[k] = value;
                 tone_re[k] = x;
                 tone_im[k] = y;
                 if (k + 1 > tone_count) tone_count = k + 1;
             end else if (key == "source") begin
                 code = $fscanf(fd, "%d %d %g %g", k, a, x, y);
+                need(code, 4, key);
                 source_re[k * MAX_NODES + a] = x;
                 source_im[k * MAX_NODES + a] = y;
             end else if (key == "held") begin
                 code = $fscanf(fd, "%d %d %g %g %g", a, k, value, x, y);
+                need(code, 5, key);
                 held_node[held_count] = a;
                 held_phase[held_count] = k;
                 held_offset[held_count] = value;
                 held_gain[held_count] = x;
                 held_conductance[held_count] = y;
                 held_count++;
-            end else if (key == "quarter_time") code = $fscanf(fd, "%g", quarter_time);
-            else if (key == "quarters") code = $fscanf(fd, "%d", quarter_count);
-            else if (key == "reset_quarter") code = $fscanf(fd, "%d", reset_quarter);
+            end else if (key == "quarter_time") begin
+                code = $fscanf(fd, "%g", quarter_time);
+                need(code, 1, key);
+            end
+            else if (key == "quarters") begin
+                code = $fscanf(fd, "%d", quarter_count);
+                need(code, 1, key);
+            end
+            else if (key == "reset_quarter") begin
+                code = $fscanf(fd, "%d", reset_quarter);
+                need(code, 1, key);
+            end
             else if (key == "record") begin
                 code = $fscanf(fd, "%d %d %d", k, a, b);
+                need(code, 3, key);
                 record_p[k] = a;
                 record_n[k] = b;
                 if (k + 1 > record_count) record_count = k + 1;
             end else if (key == "sample") begin
                 code = $fscanf(fd, "%d %d", k, a);
+                need(code, 2, key);
                 sample_quarter[k] = a;
                 if (k + 1 > sample_count) sample_count = k + 1;
-            end else if (key == "backward_quarters") code = $fscanf(fd, "%d", backward_quarters);
+            end else if (key == "backward_quarters") begin
+                code = $fscanf(fd, "%d", backward_quarters);
+                need(code, 1, key);
+            end
             else if (key == "bin") begin
                 code = $fscanf(fd, "%d %d", k, a);
+                need(code, 2, key);
                 tone_bin[k] = a;
-            end else if (key == "sweep_nodes") code = $fscanf(fd, "%d %d", sweep_node_p, sweep_node_n);
+            end else if (key == "sweep_nodes") begin
+                code = $fscanf(fd, "%d %d", sweep_node_p, sweep_node_n);
+                need(code, 2, key);
+            end
             else if (key == "sweep") begin
                 code = $fscanf(fd, "%g %g %g %g %g", value, x, y, s, z);
+                need(code, 5, key);
                 sweep_frequency[sweep_count] = value;
                 sweep_source[4 * sweep_count] = x;
                 sweep_source[4 * sweep_count + 1] = y;
@@ -233,14 +262,20 @@ module rio_sinc_model;
                 sweep_count++;
             end else if (key == "unit") begin
                 code = $fscanf(fd, "%d %d %g %g", a, b, value, x);
+                need(code, 4, key);
                 unit_pair[unit_count] = find_pair(a, b);
                 unit_value[unit_count] = value;
                 unit_sigma[unit_count] = x;
                 unit_count++;
-            end else if (key == "montecarlo") code = $fscanf(fd, "%d %d", mc_samples, mc_seed);
-            else if (key == "output") code = $fscanf(fd, "%s", output_folder);
+            end else if (key == "montecarlo") begin
+                code = $fscanf(fd, "%d %d", mc_samples, mc_seed);
+                need(code, 2, key);
+            end
+            else if (key == "output") begin
+                code = $fscanf(fd, "%s", output_folder);
+                need(code, 1, key);
+            end
             else $fatal(1, "model: unknown parameter %s", key);
-            if (code < 1) $fatal(1, "model: parameter %s is incomplete", key);
         end
         $fclose(fd);
 
@@ -254,6 +289,10 @@ module rio_sinc_model;
         n = 0;
         for (int i = 0; i < node_count; i++) if (conductance[i * MAX_NODES + i] != 0.0) n++;
         if (n == 0 || n > MAX_DRIVEN) $fatal(1, "model: %0d driven nodes", n);
+    endtask
+
+    task automatic need(input int code, input int count, input string key);
+        if (code != count) $fatal(1, "model: parameter %s is incomplete", key);
     endtask
 
     // a branch between two nodes, or to ground when b is negative, added in Maxwell form
@@ -311,7 +350,7 @@ module rio_sinc_model;
         int grounded [MAX_NODES];
         int group [MAX_NODES];
         int local_of [MAX_NODES];
-        int supers, groups, m, a, b, d, first, low, high, base, row;
+        int supers, groups, m, a, b, d, low, high, base, row;
         int members [MAX_NODES];
         real residual, sum;
         real kdd [MAX_DRIVEN][MAX_DRIVEN];
@@ -423,13 +462,10 @@ module rio_sinc_model;
 
         // driven super-nodes: those holding a node with a source conductance
         d = 0;
-        first = -1;
         for (int i = 0; i < node_count; i++) driven_of_node[c * MAX_NODES + i] = -1;
         for (int i = 0; i < node_count; i++)
             if (conductance[i * MAX_NODES + i] != 0.0) begin
                 if (super_of[i] < 0) $fatal(1, "model: driven node %s is grounded", node_name[i]);
-                if (first < 0) first = group[i];
-                if (group[i] != first) $fatal(1, "model: the driven nodes are in two separate networks");
                 a = -1;
                 for (int k = 0; k < d; k++) if (super_of[driven_rep[c * MAX_DRIVEN + k]] == super_of[i]) a = k;
                 if (a < 0) begin
@@ -439,8 +475,13 @@ module rio_sinc_model;
                 driven_of_node[c * MAX_NODES + i] = a;
             end
         driven_count[c] = d;
-        driven_low[c] = row_low[c * MAX_NODES + driven_rep[c * MAX_DRIVEN]];
-        driven_high[c] = row_high[c * MAX_NODES + driven_rep[c * MAX_DRIVEN]];
+        driven_low[c] = node_count;
+        driven_high[c] = 0;
+        for (int x = 0; x < d; x++) begin
+            a = c * MAX_NODES + driven_rep[c * MAX_DRIVEN + x];
+            if (row_low[a] < driven_low[c]) driven_low[c] = row_low[a];
+            if (row_high[a] > driven_high[c]) driven_high[c] = row_high[a];
+        end
 
         // K_DD and G_D, then G^(1/2) from the eigenvectors of G_D
         for (int x = 0; x < d; x++)
