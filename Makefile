@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 include rtl/rtl.mk
 
-.PHONY: all deps build layout channel impulse skew crossed compression receiver-nf test signoff-sinc-core signoff-channel clean
+.PHONY: all deps build layout channel impulse skew crossed compression receiver-nf model test signoff-sinc-core signoff-channel clean
 
 all: build
 
@@ -56,6 +56,15 @@ crossed: deps build
 compression: deps build
 	$(PYTHON) -m measure.compression --corners typical,slow_cold --levels=-40,-30,-25,-20,-15 \
 	  --jobs 8 --out doc/compression.rst
+
+# the real-number model's 0 to 2 GHz sweep at typical, in doc/model_sweep.png and doc/model_sweep.rst
+MODEL_RUN := build/signoff/rio_sinc.sim.model/spec/model/typical
+
+model: deps build
+	$(SIGNOFF) sim signoff/rio_sinc.toml model --corner typical
+	cp $(MODEL_RUN)/model_sweep.png doc/model_sweep.png
+	$(PYTHON) -m measure.model sweep-doc $(MODEL_RUN)/model_sweep.txt --out doc/model_sweep.rst \
+	  --run "signoff sim signoff/rio_sinc.toml model --corner typical"
 
 # receiver noise figure estimate from the last sign-off run's report, in doc/receiver_nf.rst
 receiver-nf: deps

@@ -598,7 +598,74 @@ def bank_mode(argv):
             "model_error_db": abs(figures["rejection_db"] - measured["rejection_db"])}
 
 
-COMMANDS = {"channel": agreement, "bench": bench, "bank": bank_mode}
+def read_sweep_table(path):
+    """Rows (frequency in MHz, bin, gain I, gain Q, rejection I, rejection Q) of the bench's model_sweep.txt."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DataError(f"{path}: cannot read ({error.strerror})") from None
+    if len(lines) < 3 or not lines[0].startswith("# written by") or lines[1].split() != [
+            "frequency_mhz", "bin", "gain_i_db", "gain_q_db", "rejection_i_db", "rejection_q_db"]:
+        raise DataError(f"{path}: not the model bench's sweep table")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = line.split()
+        try:
+            row = [float(cells[0]), int(cells[1])] + [float(cell) for cell in cells[2:]]
+        except (ValueError, IndexError):
+            raise DataError(f"{path}:{number}: unreadable row") from None
+        if len(row) != 6 or not all(math.isfinite(value) for value in row):
+            raise DataError(f"{path}:{number}: unreadable row")
+        rows.append(row)
+    return rows
+
+
+def sweep_doc(argv):
+    """Datasheet table of the model's sweep: the channel's aliases and the odd harmonics of Fc."""
+    arguments = argparse.ArgumentParser(prog="python3 -m measure.model sweep-doc",
+                                        description="Write the sweep table for the datasheet from the model bench.")
+    arguments.add_argument("table", help="model_sweep.txt written by the model bench")
+    arguments.add_argument("--out", required=True, help="reStructuredText file to write")
+    arguments.add_argument("--run", required=True, help="the run that made the table, for the document")
+    options = arguments.parse_args(argv)
+    rows = read_sweep_table(options.table)
+    steps = [int(round(row[0] * 1e6 / blocks.GRID)) for row in rows]
+    aliases = [row for row, step in zip(rows, steps)
+               if row[1] in ALIAS_BINS and abs((step - 128 + 128) % 256 - 128) > 2]
+    harmonics = [row for row, step in zip(rows, steps) if step % 256 == 129 and step != 129]
+    if not aliases or not harmonics:
+        raise DataError(f"{options.table}: no aliases or harmonics of the channel in the sweep")
+    worst = min(aliases, key=lambda row: min(row[4], row[5]))
+    text = [".. written by python3 -m measure.model sweep-doc (make model); edit the generator, not this file",
+            "",
+            "Model sweep",
+            "===========",
+            "",
+            f"The real-number model's response from 0 to 2 GHz on the 3.39 MHz grid, from {options.run}. The model",
+            "takes its parameters from block simulations at the corner on the extracted sinc_core, and gives each",
+            "tone's output in its own bin against the 437.31 MHz in-channel tone. The plot is",
+            "``doc/model_sweep.png``.",
+            "",
+            f"The worst decimation alias that lands in bin 1 or 2 is {min(worst[4], worst[5]):.1f} dB below the in-channel",
+            f"tone, at {worst[0]:.2f} MHz. The odd harmonics of Fc are mixed down like Fc itself, so only the input match",
+            "and the integration window reject them.",
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - Input (MHz)",
+            "     - Bin",
+            "     - Kind",
+            "     - Rejection, I (dB)",
+            "     - Rejection, Q (dB)"]
+    for row in sorted(aliases + harmonics):
+        kind = "harmonic" if row in harmonics else "alias"
+        text += [f"   * - {row[0]:.2f}", f"     - {row[1]}", f"     - {kind}", f"     - {row[4]:.1f}", f"     - {row[5]:.1f}"]
+    Path(options.out).write_text("\n".join(text) + "\n")
+    return {}
+
+
+COMMANDS = {"channel": agreement, "bench": bench, "bank": bank_mode, "sweep-doc": sweep_doc}
 
 
 def main(argv=None):
