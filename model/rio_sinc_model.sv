@@ -1,13 +1,8 @@
 `timescale 1ps / 1ps
 
-// Real-number model of the rio-sinc channel. Node voltages are small-signal phasors about
-// the common mode, one tone at a time. Each LO quarter the switches that the LO and the
-// sequencer close make a network of capacitors; charge is shared as they connect the nodes,
-// then the sources (the LNTA's short-circuit current behind its output admittance, or held
-// samples behind a resistor) charge it for the quarter, solved exactly.
 module rio_sinc_model;
 
-    localparam int MAX_NODES = 112;
+    localparam int MAX_NODES = 160;
     localparam int MAX_CONFIGS = 40;
     localparam int MAX_SWITCHES = 400;
     localparam int MAX_QUARTERS = 1200;

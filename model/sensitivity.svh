@@ -1,10 +1,7 @@
-// Steady-state response of the record to small capacitor changes and to any input frequency.
-//
-// A covector is run back from one held output through the quarters (the transpose of every
-// charge sharing and drive). A capacitor that is off by dC draws dC times its voltage step
-// at each event, so the output moves by that charge times the covector's elastance at the
-// capacitor. The drive's step is taken at the end of its quarter, which errs by the share
-// of that charge that the source conductance drains within one quarter.
+// steady-state response of the record to small capacitor changes and to any input frequency:
+// a covector runs back from one held output through the transpose of every charge sharing and
+// drive. A capacitor that is off by dC draws dC times its voltage step, and the output moves by
+// that charge times the covector's elastance at the capacitor.
 
 localparam int SLOTS = 3;
 
@@ -34,7 +31,7 @@ function automatic real end_i(input int t, input int q, input int i);
     return (q + 1 < quarter_count) ? before_i[(t * MAX_QUARTERS + q + 1) * MAX_NODES + i] : final_i[t * MAX_NODES + i];
 endfunction
 
-// The step of the drive taken at the end of its quarter misses what the source conductance does with
+// the step of the drive taken at the end of its quarter misses what the source conductance does with
 // the charge that a changed capacitor draws earlier in the quarter. Its rate follows the modes,
 // A exp(-rate t) + B exp(j w t); the charge drawn at t relaxes through the modes by exp(-rate (T - t)) - 1.
 task automatic drive_correction(input int record, input int slot, input int q, input int c);
