@@ -184,4 +184,11 @@ the model's rejection is not compared with it. The model's gain agreed within
 0.13 dB in the -50 dBm run as well.
 
 The model leaves out the switches' resistance and charge injection, and the
-LNTA's nonlinearity.
+LNTA's nonlinearity, and its switches change state at the LO quarter's
+boundary. In the channel the LO ends every integration window, so a phase
+that changes a little later moves no charge. In bank mode the bench's held
+sources keep charging a cell until its select opens, some tens of
+picoseconds after the boundary, through the switch's resistance, and neither
+is in the model. That is the likely cause of the model reading under the bank
+bench at every corner, by more where a cell's RC is a larger part of its
+window.
