@@ -189,6 +189,5 @@ boundary. In the channel the LO ends every integration window, so a phase
 that changes a little later moves no charge. In bank mode the bench's held
 sources keep charging a cell until its select opens, some tens of
 picoseconds after the boundary, through the switch's resistance, and neither
-is in the model. That is the likely cause of the model reading under the bank
-bench at every corner, by more where a cell's RC is a larger part of its
-window.
+is in the model. The model reads under the bank bench at every corner; these
+omissions were not tested as the cause.
