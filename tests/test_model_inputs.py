@@ -241,3 +241,28 @@ def test_garbled_sweep_fails(tmp_path):
     path.write_text("frequency real0 imag0 real1 imag1\n1e6 1 0 1\n")
     with pytest.raises(DataError):
         model.read_sweep(path)
+
+
+def test_sweep_table_round_trip_and_document(tmp_path):
+    frequency, response = sweep({65: [0.01, 0.02], 385: [0.1, 0.1]})
+    table = tmp_path / "model_sweep.txt"
+    model.write_sweep_table(table, frequency, response, 129 * GRID)
+    rows = model.read_sweep_table(table)
+    assert len(rows) == 590
+    assert rows[64][1] == 1 and rows[64][4] == pytest.approx(60.0) and rows[64][5] == pytest.approx(53.98, abs=0.01)
+    document = tmp_path / "sweep.rst"
+    assert model.main(["sweep-doc", str(table), "--out", str(document), "--run", "a test run"]) == 0
+    text = document.read_text()
+    assert text.startswith(".. written by python3 -m measure.model sweep-doc")
+    assert "53.98 dB" not in text and "54.0 dB below the in-channel" in text and "at 220.35 MHz" in text
+    assert "1305.15" in text and "harmonic" in text
+
+
+@pytest.mark.parametrize("text", ["", "frequency_mhz bin\n1 1\n",
+                                  "# written by x\nfrequency_mhz bin gain_i_db gain_q_db rejection_i_db rejection_q_db\n"
+                                  "3.39 1 0 0 x 0\n"])
+def test_garbled_sweep_table_fails(tmp_path, text):
+    path = tmp_path / "model_sweep.txt"
+    path.write_text(text)
+    assert model.main(["sweep-doc", str(path), "--out", str(tmp_path / "out.rst"), "--run", "r"]) != 0
+    assert not (tmp_path / "out.rst").exists()
