@@ -63,6 +63,7 @@ MODEL_RUN := build/signoff/rio_sinc.sim.model/spec/model/typical
 model: deps build
 	$(SIGNOFF) sim signoff/rio_sinc.toml model --corner typical
 	cp $(MODEL_RUN)/model_sweep.png doc/model_sweep.png
+	cp $(MODEL_RUN)/model_mc.png doc/model_mc.png
 	$(PYTHON) -m measure.model sweep-doc $(MODEL_RUN)/model_sweep.txt --out doc/model_sweep.rst \
 	  --run "signoff sim signoff/rio_sinc.toml model --corner typical"
 

@@ -524,6 +524,24 @@ def plot_sweep(path, frequency, response, wanted, corner):
     plt.close(figure)
 
 
+def plot_montecarlo(path, nominal, samples, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    worst = samples.min(axis=1)
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.hist(worst, bins=40)
+    axes.axvline(nominal.min(), color="black", linewidth=0.8, label="no mismatch")
+    axes.set_xlabel("alias rejection, worse path (dB)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"rio-sinc model Monte Carlo, {len(worst)} samples, {corner}")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
 def run_channel_model(corner, stimulus, analysis):
     network, norton = channel_network(corner, stimulus, [stimulus.wanted, stimulus.alias])
     lines = analysis_lines(network, norton, mismatch_coefficient(corner.header)) if analysis else []
@@ -571,6 +589,7 @@ def bench(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     write_sweep_table(folder / "model_sweep.txt", frequency, response, stimulus.wanted)
     plot_sweep(folder / "model_sweep.png", frequency, response, stimulus.wanted, os.environ.get("SIGNOFF_CORNER", ""))
+    plot_montecarlo(folder / "model_mc.png", nominal, samples, os.environ.get("SIGNOFF_CORNER", ""))
     return {"gain_db": figures["gain_db"], "rejection_db": figures["rejection_db"],
             "sideband_db": figures["sideband_db"],
             "mc_nominal_rejection_db": float(nominal.min()),
