@@ -17,276 +17,428 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# the top plate contact covers the lower part of a half unit, so TopVia2 can land on the upper part
-proc capacitor {x y size {contact 1.0}} {
-    rect m6 $x $y [expr {$x + $size}] [expr {$y + $size}]
-    rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $size - 0.2}] [expr {$y + 0.2 + ($size - 0.4) * $contact}]
+proc label_at {name layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
 }
 
-# half units, two rows of 96 columns: the two halves of a unit sit in columns c and 95-c on opposite
-# rows, point-symmetric about the array centre, so every group centres on the array. The halves of a
-# group meet on the group's own bus below the array, and every bus spans the whole array width.
-set pitch 8.0
+# holes in the ground sheets and what goes into them are painted last, after the sheets
+set holes {}
+set later {}
+
+proc hole {layer x1 y1 x2 y2} {
+    global holes
+    lappend holes [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc later {layer x1 y1 x2 y2} {
+    global later
+    lappend later [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc via {layer x y} {
+    later $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal2 up to Metal4 through an island in the Metal3 sheet
+proc stack24 {x y} {
+    later m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via2 $x $y
+    via via3 $x $y
+    hole m3 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+}
+
+# floorplan: a top and a bottom block of 14 columns by 7 rows of half units with the bus band
+# between them, each block ringed by dummies, and the switch lanes left of the band
+set px 9.1
+set py 8.4
 set half 5.72
-set columns 96
-set rows 2
-set roof [expr {$rows * $pitch}]
+set inset [expr {($px - $half) / 2}]
+set inset_y [expr {($py - $half) / 2}]
+set columns 14
+set rows 7
+set pitch 0.82
+set edge 0.6
 
-# bank, cell, side, then the near and far column from the bottom row up (A and B are the groups)
-set placement {
-    {0 0 p AB BA} {0 0 p BB BB} {0 0 n AB BA} {0 0 n BB BB}
-    {1 0 p AB BA} {1 0 p BB BB} {1 0 n AB BA} {1 0 n BB BB}
-    {2 0 p AB BA} {2 0 p BB BB} {2 0 n AB BA} {2 0 n BB BB}
-    {0 1 p AA AA} {0 1 p BB BB} {0 1 n AA AA} {0 1 n BB BB}
-    {1 1 p AA AA} {1 1 p BB BB} {1 1 n AA AA} {1 1 n BB BB}
-    {2 1 p AA AA} {2 1 p BB BB} {2 1 n AA AA} {2 1 n BB BB}
-    {0 2 p AA AA} {0 2 p AB BA} {0 2 n AA AA} {0 2 n AB BA}
-    {1 2 p AA AA} {1 2 p AB BA} {1 2 n AA AA} {1 2 n AB BA}
-    {2 2 p AA AA} {2 2 p AB BA} {2 2 n AA AA} {2 2 n AB BA}
-    {0 3 p AA AA} {0 3 p AA AA} {0 3 n AA AA} {0 3 n AA AA}
-    {1 3 p AA AA} {1 3 p AA AA} {1 3 n AA AA} {1 3 n AA AA}
-    {2 3 p AA AA} {2 3 p AA AA} {2 3 n AA AA} {2 3 n AA AA}
+# column slots: the Metal4 drops in the blocks and the Metal2 drops in the band, with a grounded
+# line between every two; a half's top plate drops in the row gap above its slot
+set slot0 1.66
+# the top plate spans every pad position of its column, so that no pad juts out past it
+set plate_left [expr {$slot0 - 0.82}]
+set plate_right [expr {$slot0 + 7 * $pitch + 0.82}]
+proc slot_x {column s} {
+    global px slot0 pitch
+    return [expr {$column * $px + $slot0 + $pitch * $s}]
 }
 
-# bottom plates: one Metal5 strip a column, joined in the dummy rows
-for {set j -1} {$j <= $columns} {incr j} {
-    set x [expr {$j * $pitch}]
-    rect m5 [expr {$x + 0.54}] -7.46 [expr {$x + 7.46}] [expr {$roof + 10.0}]
-}
-set east [expr {$columns * $pitch + 7.46}]
-rect m5 -7.46 -7.46 $east -0.54
-rect m5 -7.46 [expr {$roof + 0.54}] $east [expr {$roof + 10.0}]
-
-# dummy ring, top plates tied to the bottom plates through TopVia1 above the top row
-for {set j -1} {$j <= $columns} {incr j} {
-    foreach i [list -1 $rows] {
-        capacitor [expr {$j * $pitch + 1.14}] [expr {$i * $pitch + 1.14}] $half
-    }
-}
-for {set i 0} {$i < $rows} {incr i} {
-    foreach j [list -1 $columns] {
-        capacitor [expr {$j * $pitch + 1.14}] [expr {$i * $pitch + 1.14}] $half
-    }
-}
-set ring [expr {$columns * $pitch + 7.18}]
-rect m6 -7.18 -6.86 $ring -1.14
-rect m6 -7.18 [expr {$roof + 1.14}] $ring [expr {$roof + 9.5}]
-rect m6 -7.18 -6.86 -0.82 [expr {$roof + 6.86}]
-rect m6 [expr {$ring - 6.36}] -6.86 $ring [expr {$roof + 6.86}]
-for {set x -4.31} {$x < $ring} {set x [expr {$x + 16}]} {
-    rect via5 $x [expr {$roof + 8.2}] [expr {$x + 0.62}] [expr {$roof + 8.82}]
+# Each unit has its own bus across the band. Both halves of a unit sit at the same distance r from
+# the band, one above it in column c and one below it in column 13-c, and drop straight to the
+# unit's bus, so every unit's drops add up to (2r + 3) rows and the band's height. Every group's
+# units average r = 3, so its wiring grows with its unit count. A column pair's buses alternate
+# between units whose upper half is in the left and in the right column, so that an upper drop
+# and a lower drop can share a slot in the band.
+# column pair, then bus order: bank, cell, side, group, upper half left (u) or right (v), r
+set pairs {
+    {{0 0 p a u 3} {0 2 p a v 2} {0 2 p a u 1} {0 2 p a v 6} {0 0 p b u 2} {0 0 p b v 1} {0 0 p b u 6}
+     {0 2 p b v 3} {0 2 n a u 4} {0 2 n a v 5} {0 2 n a u 0} {0 0 n b v 4} {0 0 n b u 5} {0 0 n b v 0}}
+    {{0 0 n a u 3} {1 2 p a v 2} {1 2 p a u 1} {1 2 p a v 6} {1 0 p b u 2} {1 0 p b v 1} {1 0 p b u 6}
+     {0 2 n b v 3} {1 2 n a u 4} {1 2 n a v 5} {1 2 n a u 0} {1 0 n b v 4} {1 0 n b u 5} {1 0 n b v 0}}
+    {{1 0 p a u 3} {2 2 p a v 2} {2 2 p a u 1} {2 2 p a v 6} {2 0 p b u 2} {2 0 p b v 1} {2 0 p b u 6}
+     {1 2 p b v 3} {2 2 n a u 4} {2 2 n a v 5} {2 2 n a u 0} {2 0 n b v 4} {2 0 n b u 5} {2 0 n b v 0}}
+    {{1 0 n a u 3} {0 1 p a v 2} {0 1 p a u 4} {0 3 p a v 4} {0 3 p a u 2} {0 3 p a v 1} {0 3 p a u 5}
+     {1 2 n b v 3} {0 1 n a u 1} {0 1 n a v 5} {0 3 n a u 0} {0 3 n a v 0} {0 3 n a u 6} {0 3 n a v 6}}
+    {{2 0 p a u 3} {1 1 p a v 2} {1 1 p a u 4} {1 3 p a v 4} {1 3 p a u 2} {1 3 p a v 1} {1 3 p a u 5}
+     {2 2 p b v 3} {1 1 n a u 1} {1 1 n a v 5} {1 3 n a u 0} {1 3 n a v 0} {1 3 n a u 6} {1 3 n a v 6}}
+    {{2 0 n a u 3} {2 1 p a v 2} {2 1 p a u 4} {2 3 p a v 4} {2 3 p a u 2} {2 3 p a v 1} {2 3 p a u 5}
+     {2 2 n b v 3} {2 1 n a u 1} {2 1 n a v 5} {2 3 n a u 0} {2 3 n a v 0} {2 3 n a u 6} {2 3 n a v 6}}
+    {{0 1 p b u 2} {0 1 p b v 4} {0 1 n b u 4} {0 1 n b v 2} {1 1 p b u 1} {1 1 p b v 5}
+     {1 1 n b u 5} {1 1 n b v 1} {2 1 p b u 0} {2 1 p b v 6} {2 1 n b u 6} {2 1 n b v 0}}
 }
 
-# real halves: top plate, TopVia2 to the half's own TopMetal2 track, which runs over both rows
-# and down to a TopVia2, TopVia1 and Via4 stack below the array
-set pair 0
-set halves {}
-foreach entry $placement {
-    lassign $entry bank cell side near far
-    foreach j [list $pair [expr {$columns - 1 - $pair}]] pattern [list $near $far] {
-        set x [expr {$j * $pitch}]
-        for {set i 0} {$i < $rows} {incr i} {
-            set y [expr {$i * $pitch}]
-            set track [expr {$x + 2.0 + 4.0 * $i}]
-            rect m6 [expr {$x + 0.82}] [expr {$y + 1.14}] [expr {$x + 7.18}] [expr {$y + 6.86}]
-            capacitor [expr {$x + 1.14}] [expr {$y + 1.14}] $half 0.5
-            rect via6 [expr {$track - 0.95}] [expr {$y + 4.75}] [expr {$track + 0.95}] [expr {$y + 6.65}]
-            rect m7 [expr {$track - 1.0}] -11.0 [expr {$track + 1.0}] [expr {$roof - 1.14}]
-            rect via6 [expr {$track - 0.95}] -11.0 [expr {$track + 0.95}] -9.1
-            rect m6 [expr {$track - 0.95}] -13.0 [expr {$track + 0.95}] -9.1
-            rect via5 [expr {$track - 0.31}] -12.6 [expr {$track + 0.31}] -11.98
-            rect m5 [expr {$track - 0.4}] -14.0 [expr {$track + 0.4}] -11.9
-            rect via4 [expr {$track - 0.1}] -13.9 [expr {$track + 0.1}] -13.7
-            lappend halves $track $bank $cell $side [string index $pattern $i]
-        }
-    }
-    incr pair
-}
-
-set lanes [dict create]
-set slots [dict create]
-set taken [dict create]
-
-# group buses, one per group and side, Metal3 across the whole array at a wide pitch to keep the
-# coupling between groups small
-set left -2.0
-set right [expr {$columns * $pitch}]
-set lane 4.0
-set bus_top -15.5
+# bus slots from the top of the band: two-slot substrate-tap lanes between column pairs, and a
+# spare slot under a one-unit group so that its switch lane has room
+set slots {}
+set taps {}
+set units {}
 set groups {}
-foreach {track bank cell side group} $halves {
-    set key $bank$cell$side$group
-    if {![dict exists $lanes $key]} {
-        dict set lanes $key [expr {$bus_top - $lane * [dict size $lanes]}]
-        lappend groups $key
-    }
-}
-
-foreach key $groups {
-    set y [dict get $lanes $key]
-    rect m3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-    lassign [split $key ""] bank cell side group
-    box [format %.3fum $left] [format %.3fum [expr {$y - 0.15}]] [format %.3fum [expr {$left + 1.0}]] [format %.3fum [expr {$y + 0.15}]]
-    label xbank${bank}_xc${cell}_[string tolower $group]$side c m3
-}
-
-# every half drops from its via stack to its own bus
-foreach {track bank cell side group} $halves {
-    set y [dict get $lanes $bank$cell$side$group]
-    rect m4 [expr {$track - 0.2}] [expr {$y - 0.2}] [expr {$track + 0.2}] -13.6
-    rect via3 [expr {$track - 0.1}] [expr {$y - 0.1}] [expr {$track + 0.1}] [expr {$y + 0.1}]
-}
-
-# switch rows: gate buses, devices, terminal buses, substrate tap
-set terminals {integrate {n0p n0n n1p n1n} read {outp outn} reset {vcm}}
-set gates {integrate 12 read 6 reset 3}
-set first {integrate 0 read 12 reset 18}
-set widths {integrate 8.0 read 4.0 reset 2.0}
-# lines at 1.6 um with a grounded Metal3 shield between neighbours: unshielded at 0.8 um, two lines
-# running the array width coupled 63 fF, and the kick from the n1 bus onto the n0 bus in the middle of
-# a window left 1.9% of the step unsettled at slow_cold
-set spacing 1.6
-set shield_left -7.46
-
-# a grounded Metal3 line from the ground column at the left edge across the array
-proc shield {y} {
-    global shield_left right
-    rect m3 $shield_left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-}
-
-set rowlist {}
-set bus [expr {$bus_top - $lane * [llength $groups] - 0.5}]
-foreach kind {integrate read reset} {
-    set top [expr {$bus - $spacing * ([dict get $gates $kind] - 1) - 2.0}]
-    set terminal [expr {$top - 4 * [dict get $widths $kind] - 1.0}]
-    set tap [expr {$terminal - $spacing * ([llength [dict get $terminals $kind]] - 1) - 1.2}]
-    lappend rowlist $kind $top [dict get $widths $kind]
-
-    for {set k 0} {$k < [dict get $gates $kind]} {incr k} {
-        set y [expr {$bus - $spacing * $k}]
-        rect m3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-        dict set gate_y ph[expr {[dict get $first $kind] + $k}] $y
-        # above the first line of the read and reset rows, the shield below the row before serves
-        if {$k > 0 || $kind eq "integrate"} {
-            shield [expr {$y + $spacing / 2}]
+set sizes {}
+set pair_index 0
+foreach pair $pairs {
+    lappend taps [llength $slots]
+    lappend slots tap tap
+    set uses {u 0 v 0}
+    set previous ""
+    foreach unit $pair {
+        lassign $unit bank cell side group upper r
+        set key $bank$cell$side$group
+        if {$key ne $previous} {
+            if {$previous ne "" && [dict get $sizes $previous] == 1} {lappend slots spare}
+            lappend groups $key
         }
+        dict incr sizes $key
+        set previous $key
+        lappend units [list $key $pair_index $upper [dict get $uses $upper] $r [llength $slots]]
+        lappend slots $key
+        dict incr uses $upper
+    }
+    if {[dict get $sizes $previous] == 1} {lappend slots spare}
+    incr pair_index
+}
+lappend taps [llength $slots]
+lappend slots tap tap
+set height [expr {[llength $slots] * $pitch + 2 * $edge}]
+proc bus_y {k} {
+    global height edge pitch
+    return [expr {$height - $edge - $pitch / 2 - $pitch * $k}]
+}
+
+# block rows: real rows 0 to 6 counted from the band, dummy rows -1 and 7
+proc cell_y {upper r} {
+    global height py
+    if {$upper} {return [expr {$height + $py * ($r + 1)}]}
+    return [expr {-$py * ($r + 2)}]
+}
+
+set left_edge [expr {-$px}]
+set right_edge [expr {($columns + 1) * $px}]
+set top_edge [expr {$height + $py * ($rows + 2)}]
+set bottom_edge [expr {-$py * ($rows + 2)}]
+
+# switch lanes, from the band leftwards: connector, integrate gate lines, integrate device and
+# its sampling lines, read, reset. Each device is one finger along its lane, right-aligned so
+# that the terminal lines cross every device of a row in its last 2, 4 or 8 um.
+set connector -1.0
+set gate_lines {integrate 12 read 6 reset 3}
+set unit_width {integrate 8.0 read 4.0 reset 2.0}
+set first_phase {integrate 0 read 12 reset 18}
+set terminals {integrate {n1n n1p n0n n0p} read {outn outp} reset {vcm}}
+set x $connector
+foreach kind {integrate read reset} {
+    set gates_right [expr {$x - 0.7}]
+    set device_right [expr {$gates_right - 0.41 * ([dict get $gate_lines $kind] - 1) - 1.0}]
+    dict set device_end $kind $device_right
+    for {set k 0} {$k < [dict get $gate_lines $kind]} {incr k} {
+        dict set line_x ph[expr {[dict get $first_phase $kind] + $k}] [expr {$gates_right - 0.41 * $k}]
     }
     set t 0
     foreach name [dict get $terminals $kind] {
-        set y [expr {$terminal - $spacing * $t}]
-        set end [expr {$name in {outp outn} ? $right + 54.0 : $right}]
-        rect m3 $left [expr {$y - 0.15}] $end [expr {$y + 0.15}]
-        dict set bus_y $name $y
-        shield [expr {$y + $spacing / 2}]
+        dict set line_x $name [expr {$device_right - 0.7 - 0.82 * $t}]
         incr t
     }
-    # and one below the last, so that each terminal line sees the same ground on both sides
-    shield [expr {$y - $spacing / 2}]
-    # a second tap above the row keeps the widest switches within the 20 um latch-up reach
-    rect ptap -7.46 [expr {$top + 1.0}] $right [expr {$top + 1.6}]
-    rect ptapc -7.3 [expr {$top + 1.15}] [expr {$right - 0.15}] [expr {$top + 1.45}]
-    rect m1 -7.46 [expr {$top + 1.1}] $right [expr {$top + 1.5}]
-
-    rect ptap -7.46 $tap $right [expr {$tap + 0.6}]
-    rect ptapc -7.3 [expr {$tap + 0.15}] [expr {$right - 0.15}] [expr {$tap + 0.45}]
-    rect m1 -7.46 [expr {$tap + 0.1}] $right [expr {$tap + 0.5}]
-    set bus [expr {$tap - 0.8}]
+    dict set shield_span $kind [list [expr {$device_right - 0.7 - 0.82 * $t + 0.41}] [expr {$device_right - 0.29}]]
+    set x [expr {$device_right - 4 * [dict get $unit_width $kind] - 0.6}]
 }
-set floor $tap
+set lane_left [expr {$x - 0.5}]
 
-# one-finger switch: the group's node on the right contact at cx, the terminal on the left
-proc device {cx top width gate terminal} {
-    set bottom [expr {$top - $width}]
-    set middle [expr {$bottom + $width / 2.0}]
-    rect ndiff [expr {$cx - 0.66}] $bottom [expr {$cx + 0.15}] $top
-    rect poly [expr {$cx - 0.32}] [expr {$bottom - 0.18}] [expr {$cx - 0.19}] [expr {$top + 0.2}]
-    rect nfet [expr {$cx - 0.32}] $bottom [expr {$cx - 0.19}] $top
-    rect poly [expr {$cx - 0.405}] [expr {$top + 0.2}] [expr {$cx - 0.105}] [expr {$top + 0.5}]
-    rect pc [expr {$cx - 0.335}] [expr {$top + 0.27}] [expr {$cx - 0.175}] [expr {$top + 0.43}]
-    rect m1 [expr {$cx - 0.385}] [expr {$top + 0.27}] [expr {$cx - 0.125}] [expr {$top + 0.75}]
-    rect via1 [expr {$cx - 0.355}] [expr {$top + 0.5}] [expr {$cx - 0.155}] [expr {$top + 0.7}]
-    rect m2 [expr {$cx - 0.355}] [expr {$top + 0.455}] [expr {$cx - 0.155}] [expr {$gate + 0.145}]
-    rect via2 [expr {$cx - 0.355}] [expr {$gate - 0.1}] [expr {$cx - 0.155}] [expr {$gate + 0.1}]
+# ground sheets: Metal5 under the MIM and over the rest, Metal3 under everything but the hold
+# capacitors; the lines run down to the ports below the lower block
+set port_y [expr {$bottom_edge - 6.0}]
+set cap 23.04
+set cap_y [expr {$port_y - 2 * $cap - 10.0}]
+rect m5 [expr {$left_edge - 0.6}] [expr {$bottom_edge - 0.6}] [expr {$right_edge + 0.6}] [expr {$top_edge + 0.6}]
+rect m3 [expr {$lane_left - 1.0}] -2.0 [expr {$right_edge + 0.6}] [expr {$height + 2.0}]
 
-    foreach c {-0.59 -0.08} {
-        rect ndc [expr {$cx + $c}] [expr {$bottom + 0.07}] [expr {$cx + $c + 0.16}] [expr {$top - 0.07}]
+# a solid sheet wider than 30 um needs slits: the Metal5 over the band gets gaps, and the Metal3
+# sheet gets holes where no Metal2 drop runs (column boundaries, tap lanes)
+for {set x 20.0} {$x < $right_edge} {set x [expr {$x + 25.0}]} {
+    hole m5 [expr {$x - 0.5}] 2.5 [expr {$x + 0.5}] [expr {$height - 2.5}]
+}
+for {set column 1} {$column < $columns} {incr column} {
+    for {set y 6.0} {$y < $height - 3.0} {set y [expr {$y + 12.0}]} {
+        hole m3 [expr {$column * $px - 0.5}] [expr {$y - 0.5}] [expr {$column * $px + 0.5}] [expr {$y + 0.5}]
     }
-    rect m1 [expr {$cx - 0.13}] [expr {$bottom + 0.07}] [expr {$cx + 0.13}] [expr {$top - 0.07}]
-    rect via1 [expr {$cx - 0.1}] [expr {$middle - 0.1}] [expr {$cx + 0.1}] [expr {$middle + 0.1}]
-    rect m2 [expr {$cx - 0.1}] [expr {$middle - 0.145}] [expr {$cx + 0.1}] [expr {$middle + 0.595}]
-    rect via2 [expr {$cx - 0.1}] [expr {$middle + 0.35}] [expr {$cx + 0.1}] [expr {$middle + 0.55}]
-    rect m3 [expr {$cx - 0.15}] [expr {$middle - 0.15}] [expr {$cx + 0.15}] [expr {$middle + 0.6}]
-    rect via3 [expr {$cx - 0.1}] [expr {$middle - 0.1}] [expr {$cx + 0.1}] [expr {$middle + 0.1}]
-
-    rect m1 [expr {$cx - 0.64}] [expr {$bottom - 0.5}] [expr {$cx - 0.38}] [expr {$top - 0.07}]
-    rect via1 [expr {$cx - 0.61}] [expr {$bottom - 0.425}] [expr {$cx - 0.41}] [expr {$bottom - 0.225}]
-    rect m2 [expr {$cx - 0.61}] [expr {$terminal - 0.145}] [expr {$cx - 0.41}] [expr {$bottom - 0.18}]
-    rect via2 [expr {$cx - 0.61}] [expr {$terminal - 0.1}] [expr {$cx - 0.41}] [expr {$terminal + 0.1}]
-    return $middle
 }
 
-# each group's three switches once, in the middle of the first free column that holds one of its halves
-foreach {track bank cell side group} $halves {
-    set column [expr {int(floor($track / $pitch))}]
-    set key $bank$cell$side$group
-    if {[dict exists $slots $key] || [dict exists $taken $column]} {
-        continue
+# half units: MIM, a top plate over its lower part, wider than the MIM, and a pad in the row
+# gap towards the band, where TopVia1 lands on an island in the Metal5 sheet; a dummy's lands on
+# the sheet. The via sits 0.15 um off the gap's middle, so that the pad keeps 0.6 um from the
+# next MIM and the island stays 0.6 um inside both MIMs' Metal5.
+proc half_unit {column r upper xs real} {
+    global px py half inset inset_y plate_left plate_right
+    set x0 [expr {$column * $px}]
+    set y0 [cell_y $upper $r]
+    set x1 [expr {$x0 + $inset}]
+    set x2 [expr {$x1 + $half}]
+    set y1 [expr {$y0 + $inset_y}]
+    set y2 [expr {$y1 + $half}]
+    rect mimcap $x1 $y1 $x2 $y2
+    if {$upper} {
+        set via_y [expr {$y0 + 0.15}]
+        rect m6 [expr {$x0 + $plate_left}] [expr {$y1 - 0.6}] [expr {$x0 + $plate_right}] [expr {$y0 + 6.0}]
+        rect mimcc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y0 + 5.8}]
+    } else {
+        set via_y [expr {$y0 + $py - 0.15}]
+        rect m6 [expr {$x0 + $plate_left}] [expr {$y0 + $py - 6.0}] [expr {$x0 + $plate_right}] [expr {$y2 + 0.6}]
+        rect mimcc [expr {$x1 + 0.2}] [expr {$y0 + $py - 5.8}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     }
-    dict set slots $key $column
-    dict set taken $column 1
+    rect m6 [expr {$xs - 0.82}] [expr {$via_y - 0.82}] [expr {$xs + 0.82}] [expr {$via_y + 0.82}]
+    later via5 [expr {$xs - 0.31}] [expr {$via_y - 0.31}] [expr {$xs + 0.31}] [expr {$via_y + 0.31}]
+    if {$real} {
+        hole m5 [expr {$xs - 0.52}] [expr {$via_y - 0.52}] [expr {$xs + 0.52}] [expr {$via_y + 0.52}]
+        later m5 [expr {$xs - 0.31}] [expr {$via_y - 0.31}] [expr {$xs + 0.31}] [expr {$via_y + 0.31}]
+        via via4 $xs $via_y
+    }
+    return $via_y
+}
+
+# real halves and their drops: Metal4 down the column to the band edge, Metal2 in the band to
+# the unit's bus
+set taken {}
+foreach unit $units {
+    lassign $unit key pair upper index r k
+    set bus [bus_y $k]
+    set near [expr {$upper eq "u" ? $pair : $columns - 1 - $pair}]
+    set far [expr {$columns - 1 - $near}]
+    set near_slot [expr {$upper eq "u" ? $index : $index + 1}]
+    set far_slot $index
+    foreach column [list $near $far] s [list $near_slot $far_slot] above {1 0} {
+        set xs [slot_x $column $s]
+        set gap [half_unit $column $r $above $xs 1]
+        dict set taken $column,$r,$above 1
+        set edge_y [expr {$above ? $height + 0.6 : -0.6}]
+        if {$above} {
+            rect m4 [expr {$xs - 0.1}] [expr {$edge_y - 0.15}] [expr {$xs + 0.1}] [expr {$gap + 0.15}]
+            rect m2 [expr {$xs - 0.1}] [expr {$bus - 0.15}] [expr {$xs + 0.1}] [expr {$edge_y + 0.15}]
+        } else {
+            rect m4 [expr {$xs - 0.1}] [expr {$gap - 0.15}] [expr {$xs + 0.1}] [expr {$edge_y + 0.15}]
+            rect m2 [expr {$xs - 0.1}] [expr {$edge_y - 0.15}] [expr {$xs + 0.1}] [expr {$bus + 0.15}]
+        }
+        stack24 $xs $edge_y
+        stack24 $xs $bus
+    }
+}
+
+# dummies: the rings and the two places of the column pair without a unit
+for {set column -1} {$column <= $columns} {incr column} {
+    for {set r -1} {$r <= $rows} {incr r} {
+        foreach above {1 0} {
+            if {![dict exists $taken $column,$r,$above]} {
+                half_unit $column $r $above [expr {$column * $px + $px / 2}] 0
+            }
+        }
+    }
+}
+
+# grounded lines between column slots: Metal4 in the blocks, tied to the Metal5 sheet at the
+# outer end, and Metal2 in the band, tied to the Metal3 sheet past the band edges
+for {set column 0} {$column < $columns} {incr column} {
+    for {set s 0} {$s <= 8} {incr s} {
+        set xs [expr {[slot_x $column $s] - $pitch / 2}]
+        rect m4 [expr {$xs - 0.1}] [expr {$height + 0.25}] [expr {$xs + 0.1}] [expr {$top_edge - 1.0}]
+        via via4 $xs [expr {$top_edge - 1.2}]
+        rect m4 [expr {$xs - 0.1}] [expr {$bottom_edge + 1.0}] [expr {$xs + 0.1}] -0.25
+        via via4 $xs [expr {$bottom_edge + 1.2}]
+        rect m2 [expr {$xs - 0.1}] -1.45 [expr {$xs + 0.1}] [expr {$height + 1.45}]
+        via via2 $xs -1.3
+        via via2 $xs [expr {$height + 1.3}]
+    }
+}
+
+# unit buses across the band, with a grounded Metal4 line between every two slots; the lines
+# stop short of the connectors and are tied to the Metal5 sheet at their right end
+set bus_right [expr {$columns * $px}]
+for {set k 0} {$k <= [llength $slots]} {incr k} {
+    set y [expr {[bus_y $k] + $pitch / 2}]
+    rect m4 [expr {$connector + 0.45}] [expr {$y - 0.1}] [expr {$bus_right + 0.9}] [expr {$y + 0.1}]
+    via via3 [expr {$bus_right + 0.35}] $y
+    via via4 [expr {$bus_right + 0.7}] $y
+}
+for {set k 0} {$k < [llength $slots]} {incr k} {
+    set key [lindex $slots $k]
+    if {$key in {tap spare}} {continue}
+    set y [bus_y $k]
+    rect m4 [expr {$connector - 0.1}] [expr {$y - 0.1}] $bus_right [expr {$y + 0.1}]
+    dict lappend bus_slots $key $k
+}
+
+# switch lanes: the group's buses meet on a Metal4 connector, which drops to the Metal2 node
+# strip along the lane; the node strip joins the drains of the group's three switches
+proc device {left right yd gate_x terminal_x} {
+    rect ndiff $left [expr {$yd - 0.66}] $right [expr {$yd + 0.15}]
+    rect poly [expr {$left - 0.18}] [expr {$yd - 0.32}] [expr {$gate_x - 0.45}] [expr {$yd - 0.19}]
+    rect nfet $left [expr {$yd - 0.32}] $right [expr {$yd - 0.19}]
+    rect ndc [expr {$left + 0.07}] [expr {$yd - 0.59}] [expr {$right - 0.07}] [expr {$yd - 0.43}]
+    rect ndc [expr {$left + 0.07}] [expr {$yd - 0.08}] [expr {$right - 0.07}] [expr {$yd + 0.08}]
+    rect m1 [expr {$left + 0.07}] [expr {$yd - 0.64}] [expr {$right - 0.07}] [expr {$yd - 0.38}]
+    rect m1 [expr {$left + 0.07}] [expr {$yd - 0.13}] [expr {$right - 0.07}] [expr {$yd + 0.43}]
+    for {set x [expr {$right - 0.3}]} {$x > $left + 0.2} {set x [expr {$x - 2.0}]} {
+        rect via1 [expr {$x - 0.1}] [expr {$yd + 0.18}] [expr {$x + 0.1}] [expr {$yd + 0.38}]
+    }
+
+    # gate: poly out of the device's right end to a contact under its phase line
+    rect poly [expr {$gate_x - 0.75}] [expr {$yd - 0.405}] [expr {$gate_x - 0.45}] [expr {$yd - 0.105}]
+    rect pc [expr {$gate_x - 0.68}] [expr {$yd - 0.335}] [expr {$gate_x - 0.52}] [expr {$yd - 0.175}]
+    rect m1 [expr {$gate_x - 0.73}] [expr {$yd - 0.385}] [expr {$gate_x - 0.07}] [expr {$yd - 0.125}]
+    rect via1 [expr {$gate_x - 0.37}] [expr {$yd - 0.355}] [expr {$gate_x - 0.17}] [expr {$yd - 0.155}]
+    rect m2 [expr {$gate_x - 0.42}] [expr {$yd - 0.405}] [expr {$gate_x + 0.15}] [expr {$yd - 0.105}]
+    stack24 $gate_x [expr {$yd - 0.255}]
+
+    # source: up to its terminal line where the line crosses the device
+    rect via1 [expr {$terminal_x - 0.47}] [expr {$yd - 0.61}] [expr {$terminal_x - 0.27}] [expr {$yd - 0.41}]
+    rect m2 [expr {$terminal_x - 0.52}] [expr {$yd - 0.66}] [expr {$terminal_x + 0.15}] [expr {$yd - 0.36}]
+    stack24 $terminal_x [expr {$yd - 0.51}]
 }
 
 foreach key $groups {
     lassign [split $key ""] bank cell side group
-    set cx [expr {[dict get $slots $key] * $pitch + 4.0}]
-    set units [expr {$group eq "A" ? $cell + 1 : 3 - $cell}]
-    set phases [list ph[expr {4 * $bank + $cell}] \
-        ph[expr {$group eq "A" ? 12 + $bank : 15 + $bank}] ph[expr {18 + $bank}]]
+    set units_in [expr {$group eq "a" ? $cell + 1 : 3 - $cell}]
+    set own [dict get $bus_slots $key]
+    set top [bus_y [lindex $own 0]]
+    set bottom [bus_y [lindex $own end]]
+    set yd [expr {$top - 0.28}]
+    rect m4 [expr {$connector - 0.2}] [expr {$bottom - 0.1}] [expr {$connector + 0.1}] [expr {$top + 0.2}]
+    label_at xbank${bank}_xc${cell}_$group$side m4 [expr {$connector - 0.1}] [expr {$top - 0.1}] [expr {$connector + 0.1}] [expr {$top + 0.1}]
+    stack24 $connector $top
+    set phases [list ph[expr {4 * $bank + $cell}] ph[expr {$group eq "a" ? 12 + $bank : 15 + $bank}] ph[expr {18 + $bank}]]
     set ends [list n[expr {$cell % 2}]$side out$side vcm]
-    foreach {kind top width} $rowlist phase $phases name $ends {
-        set middle [device $cx $top [expr {$width * $units}] [dict get $gate_y $phase] [dict get $bus_y $name]]
+    foreach kind {integrate read reset} phase $phases name $ends {
+        set right [dict get $device_end $kind]
+        set left [expr {$right - [dict get $unit_width $kind] * $units_in}]
+        device $left $right $yd [dict get $line_x $phase] [dict get $line_x $name]
     }
-    set y [dict get $lanes $key]
-    rect m4 [expr {$cx - 0.2}] [expr {$middle - 0.2}] [expr {$cx + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$cx - 0.1}] [expr {$y - 0.1}] [expr {$cx + 0.1}] [expr {$y + 0.1}]
+    set reset_left [expr {[dict get $device_end reset] - [dict get $unit_width reset] * $units_in}]
+    rect m2 [expr {$reset_left + 0.1}] [expr {$yd + 0.13}] [expr {$connector + 0.15}] [expr {$yd + 0.43}]
 }
 
-# output hold capacitors, half the read capacitance, beside the array
-set x0 [expr {$right + 12.0}]
-rect m5 [expr {$x0 - 0.6}] -6.6 [expr {$x0 + 50.64}] 17.64
-rect m5 [expr {$right + 7.0}] 2.0 [expr {$x0 - 0.2}] 4.0
-capacitor $x0 -6.0 23.04
-capacitor [expr {$x0 + 27.0}] -6.0 23.04
-foreach {name x} [list outp [expr {$x0 + 11.0}] outn [expr {$x0 + 38.0}]] {
-    rect m6 [expr {$x - 1.0}] -13.0 [expr {$x + 1.0}] -6.0
-    rect via5 [expr {$x - 0.31}] -12.6 [expr {$x + 0.31}] -11.98
-    rect m5 [expr {$x - 0.4}] -14.0 [expr {$x + 0.4}] -11.9
-    rect via4 [expr {$x - 0.1}] -13.9 [expr {$x + 0.1}] -13.7
-    set y [dict get $bus_y $name]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] -13.6
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# substrate-tap lanes across the switch lanes, tied to the Metal3 sheet at both ends
+foreach k $taps {
+    set y [expr {[bus_y $k] - $pitch / 2}]
+    rect ptap $lane_left [expr {$y - 0.3}] [expr {$connector - 0.5}] [expr {$y + 0.3}]
+    rect ptapc [expr {$lane_left + 0.15}] [expr {$y - 0.15}] [expr {$connector - 0.65}] [expr {$y + 0.15}]
+    rect m1 $lane_left [expr {$y - 0.25}] [expr {$connector - 0.5}] [expr {$y + 0.25}]
+    for {set x [expr {$lane_left + 6.0}]} {$x < $connector - 2.0} {set x [expr {$x + 12.0}]} {
+        hole m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    }
+    foreach x [list [expr {$lane_left + 0.4}] [expr {$connector - 0.9}]] {
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        via via2 $x $y
+    }
 }
 
-# ground: bottom plates down to the substrate taps at the left edge
-foreach layer {m1 m2 m3 m4 m5} {
-    rect $layer -7.46 $floor -5.46 -7.46
+# phase and terminal lines: Metal4 down the switch lanes to the ports below, a grounded line
+# between terminal lines and beside each row's set
+foreach name [dict keys $line_x] {
+    set x [dict get $line_x $name]
+    set bottom [expr {$name in {outp outn} ? $cap_y - 1.0 : $port_y}]
+    rect m4 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {$height - 0.2}]
 }
-foreach {via y} {via4 -20.0 via3 -22.0 via2 -24.0 via1 -26.0} {
-    rect $via -7.2 $y -5.7 [expr {$y + 1.0}]
+foreach kind {integrate read reset} {
+    lassign [dict get $shield_span $kind] from to
+    for {set x $from} {$x <= $to + 0.01} {set x [expr {$x + 0.82}]} {
+        rect m4 [expr {$x - 0.1}] [expr {$port_y + 1.0}] [expr {$x + 0.1}] [expr {$height - 0.2}]
+        via via3 $x [expr {$height - 0.5}]
+    }
 }
 
-# ports, in the schematic's order
-pin vss m5 -7.46 -30.0 -5.46 -29.0 1
+# output hold capacitors, half the read capacitance, one above the other below the read lines;
+# each top plate reaches its line through TopVia1 on an island in the Metal5 sheet
+set cap_x [expr {[dict get $line_x outn] - $cap - 6.0}]
+rect m5 [expr {$cap_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$cap_x + $cap + 0.6}] [expr {$cap_y + 2 * $cap + 6.6}]
+rect m5 [expr {$cap_x + $cap}] [expr {$port_y - 4.0}] [expr {$left_edge}] [expr {$port_y - 1.0}]
+rect m5 [expr {$left_edge - 0.6}] [expr {$port_y - 4.0}] [expr {$left_edge + 2.0}] [expr {$bottom_edge}]
+foreach name {outp outn} y [list $cap_y [expr {$cap_y + $cap + 6.0}]] {
+    rect mimcap $cap_x $y [expr {$cap_x + $cap}] [expr {$y + $cap}]
+    rect m6 $cap_x $y [expr {$cap_x + $cap}] [expr {$y + $cap}]
+    rect mimcc [expr {$cap_x + 0.2}] [expr {$y + 0.2}] [expr {$cap_x + $cap - 0.2}] [expr {$y + $cap - 0.2}]
+    set lx [dict get $line_x $name]
+    set ty [expr {$y + $cap + 2.5}]
+    rect m6 [expr {$cap_x + 2.0}] [expr {$y + $cap}] [expr {$cap_x + 3.64}] [expr {$ty + 0.82}]
+    rect m6 [expr {$cap_x + 2.0}] [expr {$ty - 0.82}] [expr {$lx + 0.82}] [expr {$ty + 0.82}]
+    hole m5 [expr {$lx - 0.52}] [expr {$ty - 0.52}] [expr {$lx + 0.52}] [expr {$ty + 0.52}]
+    later m5 [expr {$lx - 0.31}] [expr {$ty - 0.31}] [expr {$lx + 0.31}] [expr {$ty + 0.31}]
+    later via5 [expr {$lx - 0.31}] [expr {$ty - 0.31}] [expr {$lx + 0.31}] [expr {$ty + 0.31}]
+    via via4 $lx $ty
+}
+
+# sheets' holes, then the islands and vias inside them
+proc overlaps {a b} {
+    lassign $a la ax1 ay1 ax2 ay2
+    lassign $b lb bx1 by1 bx2 by2
+    return [expr {$la eq $lb && $ax1 < $bx2 + 0.25 && $bx1 < $ax2 + 0.25 && $ay1 < $by2 + 0.25 && $by1 < $ay2 + 0.25}]
+}
+# holes closer than a sheet's minimum width are merged into one
+set merged {}
+foreach h $holes {
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set keep {}
+        foreach m $merged {
+            if {[overlaps $h $m]} {
+                lassign $h l x1 y1 x2 y2
+                lassign $m l mx1 my1 mx2 my2
+                set h [list $l [expr {min($x1, $mx1)}] [expr {min($y1, $my1)}] [expr {max($x2, $mx2)}] [expr {max($y2, $my2)}]]
+                set changed 1
+            } else {
+                lappend keep $m
+            }
+        }
+        set merged $keep
+    }
+    lappend merged $h
+}
+foreach h $merged {
+    lassign $h layer x1 y1 x2 y2
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    erase $layer
+}
+foreach item $later {
+    rect {*}$item
+}
+
+# ports, in the schematic's order, at the lower ends of the lines
+pin vss m5 [expr {$left_edge - 0.6}] [expr {$bottom_edge - 0.6}] [expr {$left_edge + 1.4}] [expr {$bottom_edge + 0.4}] 1
 set index 2
 foreach name {vcm n0p n0n n1p n1n outp outn} {
-    set y [dict get $bus_y $name]
-    pin $name m3 $left [expr {$y - 0.15}] [expr {$left + 1.0}] [expr {$y + 0.15}] $index
+    set x [dict get $line_x $name]
+    set y [expr {$name in {outp outn} ? $cap_y - 1.0 : $port_y}]
+    pin $name m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.5}] $index
     incr index
 }
 for {set k 0} {$k <= 20} {incr k} {
-    set y [dict get $gate_y ph$k]
-    pin ph$k m3 $left [expr {$y - 0.15}] [expr {$left + 1.0}] [expr {$y + 0.15}] $index
+    set x [dict get $line_x ph$k]
+    pin ph$k m4 [expr {$x - 0.1}] $port_y [expr {$x + 0.1}] [expr {$port_y + 0.5}] $index
     incr index
 }
 
