@@ -95,37 +95,41 @@ set pairs {
      {1 1 n b u 5} {1 1 n b v 1} {2 1 p b u 0} {2 1 p b v 6} {2 1 n b u 6} {2 1 n b v 0}}
 }
 
-# bus slots from the top of the band: two-slot substrate-tap lanes between column pairs, and a
-# spare slot under a one-unit group so that its switch lane has room
+# bus slots from the top of the band: a group's switch lane takes its units' slots and more,
+# four slots at least, the last one a grounded substrate-tap line between lanes
 set slots {}
-set taps {}
 set units {}
 set groups {}
-set sizes {}
+set lane_slots {}
 set pair_index 0
 foreach pair $pairs {
-    lappend taps [llength $slots]
-    lappend slots tap tap
     set uses {u 0 v 0}
+    set sizes {}
+    foreach unit $pair {
+        lassign $unit bank cell side group upper r
+        dict incr sizes $bank$cell$side$group
+    }
     set previous ""
     foreach unit $pair {
         lassign $unit bank cell side group upper r
         set key $bank$cell$side$group
         if {$key ne $previous} {
-            if {$previous ne "" && [dict get $sizes $previous] == 1} {lappend slots spare}
+            if {$previous ne ""} {
+                set extra [expr {max([dict get $sizes $previous], 3) + 1 - [dict get $sizes $previous]}]
+                for {set k 0} {$k < $extra} {incr k} {lappend slots spare}
+            }
             lappend groups $key
+            dict set lane_slots $key [expr {max([dict get $sizes $key], 3) + 1}]
         }
-        dict incr sizes $key
         set previous $key
         lappend units [list $key $pair_index $upper [dict get $uses $upper] $r [llength $slots]]
         lappend slots $key
         dict incr uses $upper
     }
-    if {[dict get $sizes $previous] == 1} {lappend slots spare}
+    set extra [expr {max([dict get $sizes $previous], 3) + 1 - [dict get $sizes $previous]}]
+    for {set k 0} {$k < $extra} {incr k} {lappend slots spare}
     incr pair_index
 }
-lappend taps [llength $slots]
-lappend slots tap tap
 set height [expr {[llength $slots] * $pitch + 2 * $edge}]
 proc bus_y {k} {
     global height edge pitch
@@ -175,14 +179,12 @@ set lane_left [expr {$x - 0.5}]
 set port_y [expr {$bottom_edge - 6.0}]
 set cap 23.04
 set cap_y [expr {$port_y - 2 * $cap - 10.0}]
-rect m5 [expr {$left_edge - 0.6}] [expr {$bottom_edge - 0.6}] [expr {$right_edge + 0.6}] [expr {$top_edge + 0.6}]
+rect m5 [expr {$left_edge - 0.6}] [expr {$height - 0.6}] [expr {$right_edge + 0.6}] [expr {$top_edge + 0.6}]
+rect m5 [expr {$left_edge - 0.6}] [expr {$bottom_edge - 0.6}] [expr {$right_edge + 0.6}] 0.6
 rect m3 [expr {$lane_left - 1.0}] -2.0 [expr {$right_edge + 0.6}] [expr {$height + 2.0}]
 
-# a solid sheet wider than 30 um needs slits: the Metal5 over the band gets gaps, and the Metal3
-# sheet gets holes where no Metal2 drop runs (column boundaries, tap lanes)
-for {set x 20.0} {$x < $right_edge} {set x [expr {$x + 25.0}]} {
-    hole m5 [expr {$x - 0.5}] 2.5 [expr {$x + 0.5}] [expr {$height - 2.5}]
-}
+# a solid sheet wider than 30 um needs slits: the Metal3 sheet gets holes where no Metal2 drop
+# runs (column boundaries in the band, lane taps)
 for {set column 1} {$column < $columns} {incr column} {
     for {set y 6.0} {$y < $height - 3.0} {set y [expr {$y + 12.0}]} {
         hole m3 [expr {$column * $px - 0.5}] [expr {$y - 0.5}] [expr {$column * $px + 0.5}] [expr {$y + 0.5}]
@@ -275,14 +277,18 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 
 # unit buses across the band, with a grounded Metal4 line between every two slots; the lines
-# stop short of the connectors and are tied to the Metal5 sheet at their right end
+# stop short of the connectors and are tied to the Metal3 sheet at their right end
 set bus_right [expr {$columns * $px}]
 for {set k 0} {$k <= [llength $slots]} {incr k} {
     set y [expr {[bus_y $k] + $pitch / 2}]
-    rect m4 [expr {$connector + 0.45}] [expr {$y - 0.1}] [expr {$bus_right + 0.9}] [expr {$y + 0.1}]
+    rect m4 [expr {$connector + 0.45}] [expr {$y - 0.1}] [expr {$bus_right + 0.6}] [expr {$y + 0.1}]
     via via3 [expr {$bus_right + 0.35}] $y
-    via via4 [expr {$bus_right + 0.7}] $y
 }
+# a Metal4 strip past the buses' right end joins the grounded lines and ties the Metal3 sheet to
+# both blocks' Metal5
+rect m4 [expr {$bus_right + 0.3}] -0.4 [expr {$bus_right + 0.6}] [expr {$height + 0.4}]
+via via4 [expr {$bus_right + 0.45}] -0.2
+via via4 [expr {$bus_right + 0.45}] [expr {$height + 0.2}]
 for {set k 0} {$k < [llength $slots]} {incr k} {
     set key [lindex $slots $k]
     if {$key in {tap spare}} {continue}
@@ -292,31 +298,34 @@ for {set k 0} {$k < [llength $slots]} {incr k} {
 }
 
 # switch lanes: the group's buses meet on a Metal4 connector, which drops to the Metal2 node
-# strip along the lane; the node strip joins the drains of the group's three switches
-proc device {left right yd gate_x terminal_x} {
-    rect ndiff $left [expr {$yd - 0.66}] $right [expr {$yd + 0.15}]
-    rect poly [expr {$left - 0.18}] [expr {$yd - 0.32}] [expr {$gate_x - 0.45}] [expr {$yd - 0.19}]
-    rect nfet $left [expr {$yd - 0.32}] $right [expr {$yd - 0.19}]
-    rect ndc [expr {$left + 0.07}] [expr {$yd - 0.59}] [expr {$right - 0.07}] [expr {$yd - 0.43}]
-    rect ndc [expr {$left + 0.07}] [expr {$yd - 0.08}] [expr {$right - 0.07}] [expr {$yd + 0.08}]
-    rect m1 [expr {$left + 0.07}] [expr {$yd - 0.64}] [expr {$right - 0.07}] [expr {$yd - 0.38}]
-    rect m1 [expr {$left + 0.07}] [expr {$yd - 0.13}] [expr {$right - 0.07}] [expr {$yd + 0.43}]
+# strip along the lane at the first bus's height; the node strip joins the drains of the group's
+# three switches. The contacts stand 0.45 um off the gate, four times the minimum, so that the
+# drain and source Metal1 strips along a finger couple a quarter as much: a group holding its
+# sample would otherwise take a share of every newer sample on its sampling line.
+proc device {left right yt gate_x terminal_x} {
+    rect ndiff $left [expr {$yt - 1.89}] $right [expr {$yt - 0.40}]
+    rect poly [expr {$left - 0.18}] [expr {$yt - 1.21}] [expr {$gate_x - 0.45}] [expr {$yt - 1.08}]
+    rect nfet $left [expr {$yt - 1.21}] $right [expr {$yt - 1.08}]
+    rect ndc [expr {$left + 0.07}] [expr {$yt - 1.82}] [expr {$right - 0.07}] [expr {$yt - 1.66}]
+    rect ndc [expr {$left + 0.07}] [expr {$yt - 0.63}] [expr {$right - 0.07}] [expr {$yt - 0.47}]
+    rect m1 [expr {$left + 0.07}] [expr {$yt - 1.87}] [expr {$right - 0.07}] [expr {$yt - 1.61}]
+    rect m1 [expr {$left + 0.07}] [expr {$yt - 0.68}] [expr {$right - 0.07}] [expr {$yt + 0.15}]
     for {set x [expr {$right - 0.3}]} {$x > $left + 0.2} {set x [expr {$x - 2.0}]} {
-        rect via1 [expr {$x - 0.1}] [expr {$yd + 0.18}] [expr {$x + 0.1}] [expr {$yd + 0.38}]
+        rect via1 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
     }
 
     # gate: poly out of the device's right end to a contact under its phase line
-    rect poly [expr {$gate_x - 0.75}] [expr {$yd - 0.405}] [expr {$gate_x - 0.45}] [expr {$yd - 0.105}]
-    rect pc [expr {$gate_x - 0.68}] [expr {$yd - 0.335}] [expr {$gate_x - 0.52}] [expr {$yd - 0.175}]
-    rect m1 [expr {$gate_x - 0.73}] [expr {$yd - 0.385}] [expr {$gate_x - 0.07}] [expr {$yd - 0.125}]
-    rect via1 [expr {$gate_x - 0.37}] [expr {$yd - 0.355}] [expr {$gate_x - 0.17}] [expr {$yd - 0.155}]
-    rect m2 [expr {$gate_x - 0.42}] [expr {$yd - 0.405}] [expr {$gate_x + 0.15}] [expr {$yd - 0.105}]
-    stack24 $gate_x [expr {$yd - 0.255}]
+    rect poly [expr {$gate_x - 0.75}] [expr {$yt - 1.295}] [expr {$gate_x - 0.45}] [expr {$yt - 0.995}]
+    rect pc [expr {$gate_x - 0.68}] [expr {$yt - 1.225}] [expr {$gate_x - 0.52}] [expr {$yt - 1.065}]
+    rect m1 [expr {$gate_x - 0.73}] [expr {$yt - 1.275}] [expr {$gate_x - 0.07}] [expr {$yt - 1.015}]
+    rect via1 [expr {$gate_x - 0.37}] [expr {$yt - 1.245}] [expr {$gate_x - 0.17}] [expr {$yt - 1.045}]
+    rect m2 [expr {$gate_x - 0.42}] [expr {$yt - 1.295}] [expr {$gate_x + 0.15}] [expr {$yt - 0.995}]
+    stack24 $gate_x [expr {$yt - 1.145}]
 
     # source: up to its terminal line where the line crosses the device
-    rect via1 [expr {$terminal_x - 0.47}] [expr {$yd - 0.61}] [expr {$terminal_x - 0.27}] [expr {$yd - 0.41}]
-    rect m2 [expr {$terminal_x - 0.52}] [expr {$yd - 0.66}] [expr {$terminal_x + 0.15}] [expr {$yd - 0.36}]
-    stack24 $terminal_x [expr {$yd - 0.51}]
+    rect via1 [expr {$terminal_x - 0.47}] [expr {$yt - 1.84}] [expr {$terminal_x - 0.27}] [expr {$yt - 1.64}]
+    rect m2 [expr {$terminal_x - 0.52}] [expr {$yt - 1.89}] [expr {$terminal_x + 0.15}] [expr {$yt - 1.59}]
+    stack24 $terminal_x [expr {$yt - 1.74}]
 }
 
 foreach key $groups {
@@ -325,7 +334,6 @@ foreach key $groups {
     set own [dict get $bus_slots $key]
     set top [bus_y [lindex $own 0]]
     set bottom [bus_y [lindex $own end]]
-    set yd [expr {$top - 0.28}]
     rect m4 [expr {$connector - 0.2}] [expr {$bottom - 0.1}] [expr {$connector + 0.1}] [expr {$top + 0.2}]
     label_at xbank${bank}_xc${cell}_$group$side m4 [expr {$connector - 0.1}] [expr {$top - 0.1}] [expr {$connector + 0.1}] [expr {$top + 0.1}]
     stack24 $connector $top
@@ -334,24 +342,25 @@ foreach key $groups {
     foreach kind {integrate read reset} phase $phases name $ends {
         set right [dict get $device_end $kind]
         set left [expr {$right - [dict get $unit_width $kind] * $units_in}]
-        device $left $right $yd [dict get $line_x $phase] [dict get $line_x $name]
+        device $left $right $top [dict get $line_x $phase] [dict get $line_x $name]
     }
     set reset_left [expr {[dict get $device_end reset] - [dict get $unit_width reset] * $units_in}]
-    rect m2 [expr {$reset_left + 0.1}] [expr {$yd + 0.13}] [expr {$connector + 0.15}] [expr {$yd + 0.43}]
-}
+    rect m2 [expr {$reset_left + 0.1}] [expr {$top - 0.15}] [expr {$connector + 0.15}] [expr {$top + 0.15}]
 
-# substrate-tap lanes across the switch lanes, tied to the Metal3 sheet at both ends
-foreach k $taps {
-    set y [expr {[bus_y $k] - $pitch / 2}]
+    # the lane's last slot: a substrate tap under grounded Metal1 and Metal2, between this lane and
+    # the next, tied to the Metal3 sheet at both ends
+    set y [expr {$top - ([dict get $lane_slots $key] - 1) * $pitch - 0.09}]
     rect ptap $lane_left [expr {$y - 0.3}] [expr {$connector - 0.5}] [expr {$y + 0.3}]
     rect ptapc [expr {$lane_left + 0.15}] [expr {$y - 0.15}] [expr {$connector - 0.65}] [expr {$y + 0.15}]
     rect m1 $lane_left [expr {$y - 0.25}] [expr {$connector - 0.5}] [expr {$y + 0.25}]
+    rect m2 $lane_left [expr {$y - 0.1}] [expr {$connector - 0.5}] [expr {$y + 0.1}]
+    for {set x [expr {$lane_left + 0.4}]} {$x < $connector - 0.7} {set x [expr {$x + 4.0}]} {
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
     for {set x [expr {$lane_left + 6.0}]} {$x < $connector - 2.0} {set x [expr {$x + 12.0}]} {
         hole m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     }
     foreach x [list [expr {$lane_left + 0.4}] [expr {$connector - 0.9}]] {
-        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         via via2 $x $y
     }
 }
