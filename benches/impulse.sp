@@ -1,4 +1,4 @@
-rio-sinc sinc^2 coefficients referred to dec: multitone input, fit of the I output against the I cells
+rio-sinc sinc^2 coefficients referred to dec: multitone input, fit of the I output against the groups each read joins
 
 .include spice/bias.spice
 .include spice/lnta.spice
@@ -82,10 +82,16 @@ xadc4 out_qn 0 cap_cmim w=14.1u l=14.1u
 .option reltol=2e-3
 
 .control
-save v(xdut.xsamp.g_ip) v(xdut.xsamp.g_in) v(xdut.xsamp.decp) v(xdut.xsamp.decn) v(xdut.filt_ip) v(xdut.filt_in)
-save v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(xdut.phi9) v(xdut.phi10) v(xdut.phi11)
-save v(xdut.xsinci.xbank0_xc0_ap) v(xdut.xsinci.xbank0_xc0_an) v(xdut.xsinci.xbank0_xc1_ap) v(xdut.xsinci.xbank0_xc1_an) v(xdut.xsinci.xbank0_xc2_ap) v(xdut.xsinci.xbank0_xc2_an) v(xdut.xsinci.xbank0_xc3_ap) v(xdut.xsinci.xbank0_xc3_an) v(xdut.xsinci.xbank1_xc0_ap) v(xdut.xsinci.xbank1_xc0_an) v(xdut.xsinci.xbank1_xc1_ap) v(xdut.xsinci.xbank1_xc1_an) v(xdut.xsinci.xbank1_xc2_ap) v(xdut.xsinci.xbank1_xc2_an) v(xdut.xsinci.xbank1_xc3_ap) v(xdut.xsinci.xbank1_xc3_an) v(xdut.xsinci.xbank2_xc0_ap) v(xdut.xsinci.xbank2_xc0_an) v(xdut.xsinci.xbank2_xc1_ap) v(xdut.xsinci.xbank2_xc1_an) v(xdut.xsinci.xbank2_xc2_ap) v(xdut.xsinci.xbank2_xc2_an) v(xdut.xsinci.xbank2_xc3_ap) v(xdut.xsinci.xbank2_xc3_an)
-tran 10p 240n 0 1n
+save v(xdut.xsamp.g_ip) v(xdut.xsamp.g_in) v(xdut.xsamp.decp) v(xdut.xsamp.decn) v(xdut.filt_ip) v(xdut.filt_in) v(xdut.phi0) v(xdut.phi1)
+save v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(xdut.phi9)
+save v(xdut.phi10) v(xdut.phi11) v(xdut.phi12) v(xdut.phi13) v(xdut.phi14) v(xdut.phi15) v(xdut.phi16) v(xdut.phi17)
+save v(xdut.xsinci.xbank0_xc0_ap) v(xdut.xsinci.xbank0_xc0_an) v(xdut.xsinci.xbank0_xc0_bp) v(xdut.xsinci.xbank0_xc0_bn) v(xdut.xsinci.xbank0_xc1_ap) v(xdut.xsinci.xbank0_xc1_an) v(xdut.xsinci.xbank0_xc1_bp) v(xdut.xsinci.xbank0_xc1_bn)
+save v(xdut.xsinci.xbank0_xc2_ap) v(xdut.xsinci.xbank0_xc2_an) v(xdut.xsinci.xbank0_xc2_bp) v(xdut.xsinci.xbank0_xc2_bn) v(xdut.xsinci.xbank0_xc3_ap) v(xdut.xsinci.xbank0_xc3_an) v(xdut.xsinci.xbank1_xc0_ap) v(xdut.xsinci.xbank1_xc0_an)
+save v(xdut.xsinci.xbank1_xc0_bp) v(xdut.xsinci.xbank1_xc0_bn) v(xdut.xsinci.xbank1_xc1_ap) v(xdut.xsinci.xbank1_xc1_an) v(xdut.xsinci.xbank1_xc1_bp) v(xdut.xsinci.xbank1_xc1_bn) v(xdut.xsinci.xbank1_xc2_ap) v(xdut.xsinci.xbank1_xc2_an)
+save v(xdut.xsinci.xbank1_xc2_bp) v(xdut.xsinci.xbank1_xc2_bn) v(xdut.xsinci.xbank1_xc3_ap) v(xdut.xsinci.xbank1_xc3_an) v(xdut.xsinci.xbank2_xc0_ap) v(xdut.xsinci.xbank2_xc0_an) v(xdut.xsinci.xbank2_xc0_bp) v(xdut.xsinci.xbank2_xc0_bn)
+save v(xdut.xsinci.xbank2_xc1_ap) v(xdut.xsinci.xbank2_xc1_an) v(xdut.xsinci.xbank2_xc1_bp) v(xdut.xsinci.xbank2_xc1_bn) v(xdut.xsinci.xbank2_xc2_ap) v(xdut.xsinci.xbank2_xc2_an) v(xdut.xsinci.xbank2_xc2_bp) v(xdut.xsinci.xbank2_xc2_bn)
+save v(xdut.xsinci.xbank2_xc3_ap) v(xdut.xsinci.xbank2_xc3_an)
+tran 10p 300n 0 1n
 rusage all
 let lo_pos = v(xdut.xsamp.g_ip)
 let lo_neg = v(xdut.xsamp.g_in)
@@ -94,44 +100,68 @@ let dec_n = v(xdut.xsamp.decn)
 let filt_p = v(xdut.filt_ip)
 let filt_n = v(xdut.filt_in)
 let sel0 = v(xdut.phi0)
-let cell0_p = v(xdut.xsinci.xbank0_xc0_ap)
-let cell0_n = v(xdut.xsinci.xbank0_xc0_an)
 let sel1 = v(xdut.phi1)
-let cell1_p = v(xdut.xsinci.xbank0_xc1_ap)
-let cell1_n = v(xdut.xsinci.xbank0_xc1_an)
 let sel2 = v(xdut.phi2)
-let cell2_p = v(xdut.xsinci.xbank0_xc2_ap)
-let cell2_n = v(xdut.xsinci.xbank0_xc2_an)
 let sel3 = v(xdut.phi3)
-let cell3_p = v(xdut.xsinci.xbank0_xc3_ap)
-let cell3_n = v(xdut.xsinci.xbank0_xc3_an)
 let sel4 = v(xdut.phi4)
-let cell4_p = v(xdut.xsinci.xbank1_xc0_ap)
-let cell4_n = v(xdut.xsinci.xbank1_xc0_an)
 let sel5 = v(xdut.phi5)
-let cell5_p = v(xdut.xsinci.xbank1_xc1_ap)
-let cell5_n = v(xdut.xsinci.xbank1_xc1_an)
 let sel6 = v(xdut.phi6)
-let cell6_p = v(xdut.xsinci.xbank1_xc2_ap)
-let cell6_n = v(xdut.xsinci.xbank1_xc2_an)
 let sel7 = v(xdut.phi7)
-let cell7_p = v(xdut.xsinci.xbank1_xc3_ap)
-let cell7_n = v(xdut.xsinci.xbank1_xc3_an)
 let sel8 = v(xdut.phi8)
-let cell8_p = v(xdut.xsinci.xbank2_xc0_ap)
-let cell8_n = v(xdut.xsinci.xbank2_xc0_an)
 let sel9 = v(xdut.phi9)
-let cell9_p = v(xdut.xsinci.xbank2_xc1_ap)
-let cell9_n = v(xdut.xsinci.xbank2_xc1_an)
 let sel10 = v(xdut.phi10)
-let cell10_p = v(xdut.xsinci.xbank2_xc2_ap)
-let cell10_n = v(xdut.xsinci.xbank2_xc2_an)
 let sel11 = v(xdut.phi11)
-let cell11_p = v(xdut.xsinci.xbank2_xc3_ap)
-let cell11_n = v(xdut.xsinci.xbank2_xc3_an)
+let rda0 = v(xdut.phi12)
+let rda1 = v(xdut.phi13)
+let rda2 = v(xdut.phi14)
+let rdb0 = v(xdut.phi15)
+let rdb1 = v(xdut.phi16)
+let rdb2 = v(xdut.phi17)
+let g00ap = v(xdut.xsinci.xbank0_xc0_ap)
+let g00an = v(xdut.xsinci.xbank0_xc0_an)
+let g00bp = v(xdut.xsinci.xbank0_xc0_bp)
+let g00bn = v(xdut.xsinci.xbank0_xc0_bn)
+let g01ap = v(xdut.xsinci.xbank0_xc1_ap)
+let g01an = v(xdut.xsinci.xbank0_xc1_an)
+let g01bp = v(xdut.xsinci.xbank0_xc1_bp)
+let g01bn = v(xdut.xsinci.xbank0_xc1_bn)
+let g02ap = v(xdut.xsinci.xbank0_xc2_ap)
+let g02an = v(xdut.xsinci.xbank0_xc2_an)
+let g02bp = v(xdut.xsinci.xbank0_xc2_bp)
+let g02bn = v(xdut.xsinci.xbank0_xc2_bn)
+let g03ap = v(xdut.xsinci.xbank0_xc3_ap)
+let g03an = v(xdut.xsinci.xbank0_xc3_an)
+let g10ap = v(xdut.xsinci.xbank1_xc0_ap)
+let g10an = v(xdut.xsinci.xbank1_xc0_an)
+let g10bp = v(xdut.xsinci.xbank1_xc0_bp)
+let g10bn = v(xdut.xsinci.xbank1_xc0_bn)
+let g11ap = v(xdut.xsinci.xbank1_xc1_ap)
+let g11an = v(xdut.xsinci.xbank1_xc1_an)
+let g11bp = v(xdut.xsinci.xbank1_xc1_bp)
+let g11bn = v(xdut.xsinci.xbank1_xc1_bn)
+let g12ap = v(xdut.xsinci.xbank1_xc2_ap)
+let g12an = v(xdut.xsinci.xbank1_xc2_an)
+let g12bp = v(xdut.xsinci.xbank1_xc2_bp)
+let g12bn = v(xdut.xsinci.xbank1_xc2_bn)
+let g13ap = v(xdut.xsinci.xbank1_xc3_ap)
+let g13an = v(xdut.xsinci.xbank1_xc3_an)
+let g20ap = v(xdut.xsinci.xbank2_xc0_ap)
+let g20an = v(xdut.xsinci.xbank2_xc0_an)
+let g20bp = v(xdut.xsinci.xbank2_xc0_bp)
+let g20bn = v(xdut.xsinci.xbank2_xc0_bn)
+let g21ap = v(xdut.xsinci.xbank2_xc1_ap)
+let g21an = v(xdut.xsinci.xbank2_xc1_an)
+let g21bp = v(xdut.xsinci.xbank2_xc1_bp)
+let g21bn = v(xdut.xsinci.xbank2_xc1_bn)
+let g22ap = v(xdut.xsinci.xbank2_xc2_ap)
+let g22an = v(xdut.xsinci.xbank2_xc2_an)
+let g22bp = v(xdut.xsinci.xbank2_xc2_bp)
+let g22bn = v(xdut.xsinci.xbank2_xc2_bn)
+let g23ap = v(xdut.xsinci.xbank2_xc3_ap)
+let g23an = v(xdut.xsinci.xbank2_xc3_an)
 set wr_singlescale
 set wr_vecnames
-wrdata impulse.txt lo_pos lo_neg dec_p dec_n filt_p filt_n sel0 cell0_p cell0_n sel1 cell1_p cell1_n sel2 cell2_p cell2_n sel3 cell3_p cell3_n sel4 cell4_p cell4_n sel5 cell5_p cell5_n sel6 cell6_p cell6_n sel7 cell7_p cell7_n sel8 cell8_p cell8_n sel9 cell9_p cell9_n sel10 cell10_p cell10_n sel11 cell11_p cell11_n
+wrdata impulse.txt lo_pos lo_neg dec_p dec_n filt_p filt_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 rda0 rda1 rda2 rdb0 rdb1 rdb2 g00ap g00an g00bp g00bn g01ap g01an g01bp g01bn g02ap g02an g02bp g02bn g03ap g03an g10ap g10an g10bp g10bn g11ap g11an g11bp g11bn g12ap g12an g12bp g12bn g13ap g13an g20ap g20an g20bp g20bn g21ap g21an g21bp g21bn g22ap g22an g22bp g22bn g23ap g23an
 .endc
 
 .end

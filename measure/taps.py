@@ -1,14 +1,4 @@
-"""The sinc² bank's eight taps referred to the sampling node, from a single-sample drive.
-
-The taps bench holds one sample on the sampling node of one cell's window and
-keeps every other window at zero, once for each cell of each bank, five hops
-apart. Output hop h is the held output at the end of slot 3 of hop h. A sample
-taken in hop h is read with group B at hop h + 1 and with group A at hop
-h + 2, so the output of hop h, read before the sample was taken, shows only
-what reaches the output from a newer sample. The output hold is removed with
-the hold factor and a per-bank offset fitted on the outputs that no sample
-reaches (h + 4).
-"""
+"""The sinc² bank's eight taps referred to the sampling node, from a single-sample drive."""
 
 import sys
 
@@ -64,19 +54,19 @@ def node_of(cell):
 
 
 def taps_from_outputs(outputs, schedule=SCHEDULE):
-    """Taps, offsets and hold factor from the outputs of every hop, indexed by hop.
+    """Taps, their spread over the banks, the largest weight on a newer sample and the hold factor.
 
-    Returns a dict with the eight taps averaged over the banks and scaled to 16 units in
-    all (c0 to c3 from group A of cells 0 to 3, c4 to c7 from group B), their largest spread
-    over the banks, the signed largest weight on a newer sample in the same units, and the
-    fitted hold factor.
+    outputs is indexed by hop. A sample taken in hop h is read with group B at hop h + 1 and
+    with group A at hop h + 2, so output h, read before the sample was taken, shows only what
+    reaches the held output from a newer sample. c0 to c3 come from group A of cells 0 to 3,
+    c4 to c7 from group B, scaled to 16 units in all.
     """
     outputs = np.asarray(outputs, dtype=float)
     last = max(hop for hop, _ in schedule) + SPACING - 1
     if len(outputs) <= last:
         raise DataError(f"{len(outputs)} outputs, the schedule needs {last + 1}")
 
-    # hold factor and per-bank offset from the outputs no sample reaches
+    # hold factor and per-bank offset from the outputs no sample reaches (hop + 4)
     quiet = [hop + SPACING - 1 for hop, _ in schedule]
     rows = [[outputs[hop - 1]] + [float(hop % BANKS == bank) for bank in range(BANKS)] for hop in quiet]
     solution, *_ = np.linalg.lstsq(np.array(rows), outputs[quiet], rcond=None)

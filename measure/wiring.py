@@ -1,10 +1,8 @@
-"""Wiring capacitance on the nodes of the extracted sinc² bank, and the alias rejection that it leaves.
+"""Wiring capacitance on the nodes of the extracted sinc² bank, and the alias rejection it leaves.
 
-The rejection is that of the bank bench's two-tone drive through the extracted
-capacitor network with ideal, fully settled switches: every sampling node holds
-its window's sample, and each floating node keeps its charge, couplings
-included, as the sequencer's phases join and part the nodes. The switches' own
-capacitance is left out, since it is drawn in proportion to the units.
+The rejection is the bank bench's two-tone drive through the extracted capacitors with ideal,
+settled switches. The switches' own capacitance is left out, since it is drawn in proportion
+to the units.
 """
 
 import argparse
