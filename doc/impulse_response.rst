@@ -3,14 +3,18 @@ Sinc² coefficients referred to dec
 
 ``make impulse`` runs the whole channel at the typical corner with eight
 tones of -40 dBm spread from 101.7 to 735.6 MHz (``benches/impulse.sp``), and
-``measure.impulse`` fits the I output against the samples that the cells took.
-Each sample is referred to dec with the sign of the pair that fed its cell,
-read off dec by correlation over all of that cell's windows. The fit has
-eight taps and the output hold factor, over 43 output samples.
+``measure.impulse`` fits each read of the I path's sinc² bank. A read joins
+group A of one bank and group B of the next onto the output, so the output
+0.1 ns after the read ends is fitted against the output just before it and
+the voltages of the seven groups it joins, with each bank's own weights and
+offset. Each group's voltage is referred to dec with the sign of the pair that
+fed its cell, read off dec by correlation over that cell's windows. What
+reaches the held output from the four samples that the integrating bank takes
+after the read is fitted on the output's change from the end of the read to
+the next sampling instant.
 
-Result of a run at typical on the schematic bank, before the channel
-configuration took the drawn bank's extraction (post script applied to the
-run's record):
+Result of ``make impulse`` on the extracted bank (``signoff sim
+signoff/rio_sinc.toml impulse --corner typical``, 160 s of CPU for 300 ns):
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +27,6 @@ run's record):
      - c4
      - c5
      - c6
-     - c7
    * - Plan
      - +1
      - -2
@@ -32,40 +35,49 @@ run's record):
      - +3
      - -2
      - +1
-     - 0
    * - Fitted
-     - +1.05
-     - -1.97
-     - +2.96
-     - -3.94
-     - +2.94
-     - -2.10
-     - +0.92
-     - -0.11
+     - +1.03
+     - -2.02
+     - +2.97
+     - -3.97
+     - +2.98
+     - -2.01
+     - +1.03
 
-The coefficients are scaled to 16 units in all. The output hold factor is
-0.36 against 1/3 for a 0.8 pF hold capacitor and 1.6 pF of units, and the
-fit leaves 0.07% of the output unexplained. The odd taps are negative, so the
-I- pair feeds its node crossed and every unit is read straight, as design
-review finding R1 requires.
+The coefficients are the mean over the three banks, scaled to 16 units in
+all. c7, whose group holds no unit, has no group to fit. The banks differ by
+at most 0.053 units on any tap, the largest weight of a sample taken after the
+read is 0.020 units, the output hold factor is 0.213 and the fit leaves 0.075%
+of the output unexplained. The odd taps are negative, so the I- pair feeds its
+node crossed and every unit is read straight, as design review finding R1
+requires.
 
-A first version of the fit took each sample's value from dec itself. dec also
+Weight on newer samples
+-----------------------
+
+The first fit regressed the output, sampled 150 ps before an I+ window opens,
+on the output before it and the twelve newest samples that the cells took,
+with one set of taps for every output. On the first drawing it put up to a
+quarter of the largest tap on the four samples taken after the read (-0.47,
+-0.60, -0.86 and -0.89, the largest -4.00) and left 0.28% of the output
+unexplained.
+
+The bank does not do this. Its taps from a single-sample drive (bench
+``taps``, ``doc/layout.rst``) put at most 0.079 units on a newer sample on the
+same drawing. The fault is the fit's. The eight tones reach the cells with
+amplitudes spread over 26 dB, and the thirteen columns of that fit were
+nearly dependent, the smallest singular value being 0.4% of the largest. One
+set of taps for all outputs cannot describe a bank whose three banks differ a
+little (0.05 units on a tap) and whose held output follows the integrating
+bank's groups through their couplings after the read. The least-squares
+solution put that unexplained part on the weakest combinations, which include
+the newer samples. On the first run's record (the first drawing, with every group
+node saved), the fit on the reads gives +1.22, -2.13, +2.80, -3.85, +2.72,
+-2.12 and +1.16, a spread of 0.054, a newer-sample weight of 0.071 and a
+residual of 0.069%, and the output's change after the read is 95% explained by
+the four newer samples, the held output and a bank offset.
+
+The first fit took each sample's value from dec itself before that. dec also
 carries the drop of the LNTA current across the sampling pair and select,
-which reached half of the sample in some windows, and the fitted taps were
-wrong. The cells' own voltages are used now, and dec gives only the sign.
-
-On the extracted bank
----------------------
-
-The same bench on the extracted bank (``signoff sim signoff/rio_sinc.toml
-impulse --corner typical``, with the history switches at 48 um and the
-sampling network started at vcm) does not reproduce the plan. The fit over 12
-taps, newest first and scaled to the largest, reads -0.47, -0.60, -0.86, -0.89,
--1.04, 0.00, -2.93, +1.40, -4.00, +1.88, -2.11, +0.89, with a hold factor of
-0.333 and 0.28% of the output unexplained. The oldest seven have the planned
-alternation but not the planned sizes, and the five newest, samples taken
-after the read that forms the output, carry up to a quarter of the largest
-tap. The cause is not found, and the item stands on ``signoff/pending``. On the
-same extraction the bank bench reads 42.65 to 47.22 dB of alias rejection and
-the channel 60.54 to 65.19 dB (sign-off run), and an earlier run of this bench
-with the history switches at 24 um gave a fit of the same kind.
+which reached half of the sample in some windows. The groups' own voltages are
+used now, and dec gives only the sign.

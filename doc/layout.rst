@@ -8,8 +8,8 @@ Magic's extraction ``sinc_core.ext``). Its configuration
 ``spice/sinc_core.spice`` and extracts capacitance only. The channel
 configuration ``signoff/rio_sinc.toml`` gives ``sinc_core`` its layout, so
 every transient bench of the channel (channel, settle, power, impulse)
-simulates this extraction on both paths, and the schematic carries no
-estimated wire loads.
+simulates this extraction on both paths. Probes use the extraction's flat
+names (``xdut.xsinci.xbank0_xc0_ap``).
 
 .. image:: sinc_core_layout.png
 
@@ -20,37 +20,63 @@ Floorplan
 ---------
 
 The 96 units of 100 fF (3 banks, 4 cells, 4 units, 2 sides) are drawn as 192
-halves of 5.72 um square (50 fF), in two rows of 96 columns at 8 um pitch,
-ringed by dummy halves whose top plates are tied to the bottom plates. The
-two halves of a unit sit in columns c and 95-c on opposite rows, point-symmetric
-about the array centre, so every coefficient group, every bank and every side
-has its centroid at the centre.
+halves of 5.72 um square (50 fF) in two blocks of 14 columns by 7 rows, at
+9.1 um by 8.4 um, one above and one below a band of buses. Each block is
+ringed by dummy halves, whose top plates are tied to the Metal5 under them.
+The switches stand in lanes left of the band, and the output hold capacitors
+below the lanes.
 
-Every group has one node (``ap``, ``bp``, ``an``, ``bn`` of each cell, 42 in
-all) and one switch of each kind. From top to bottom the block holds the array,
-a field of 42 group buses, and three rows of switches.
+The two halves of a unit sit at the same distance r from the band, one in
+column c of the upper block and one in column 13 - c of the lower block, so
+they are point-symmetric about the array centre and every coefficient group,
+bank and side has its centroid there.
 
-Each half's top plate reaches its own TopMetal2 track through TopVia2. The
-track runs over both rows of its column (at x + 2 um for the bottom row and
-x + 6 um for the top row) and drops through TopVia2, TopVia1 and Via4 to a
-Metal4 line, which runs straight down to the group's bus and lands on it
-through one Via3. The buses are Metal3, 0.3 um wide at 4 um pitch, and every
-one spans the whole array width, so every group carries the same bus whatever
-the distance between its columns. Each bus carries the extraction's name of
-its node as a label at its left end (``xbank0_xc0_ap`` and so on).
+Each unit has its own bus, a Metal4 line across the whole band. A half's top
+plate drops through TopVia1 onto an island in the Metal5 sheet, runs down its
+column on Metal4 under the other halves to the band edge, and crosses the band
+on Metal2 under a Metal3 sheet to its unit's bus. The two drops of a unit add
+up to (2r + 3) rows plus the band's height whatever the bus's place in the
+band, and every group's units average r = 3, so a group's buses and drops
+grow with its unit count. Every drop and bus runs between grounded lines of
+its own layer, 0.21 um off, and the Metal3 sheet keeps the Metal2 drops from
+the Metal4 buses where they cross. A column carries eight drop slots. The
+buses of a column pair alternate between units whose upper half is in the
+left and in the right column, so that an upper drop and a lower drop can share
+a slot in the band.
 
-The three switches of a group stand one above the other in the middle of a
-column that holds one of the group's halves (x + 4 um, between the two tracks),
-and their node contacts rise on Metal4 to the group's bus. Each switch is one
-finger with the group's total width, so the extraction holds exactly one
-device per schematic switch (126 a path):
+Units are assigned to column pairs and rows by the table at the head of the
+script:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column pairs
+     - Groups
+   * - (0, 13) to (2, 11)
+     - the one-unit groups of two bank-sides (A0, B2) and the three-unit
+       groups (A2, B0) of two bank-sides each
+   * - (3, 10) to (5, 8)
+     - the one-unit groups of two bank-sides and the two- and four-unit
+       groups (A1, A3) of two bank-sides each
+   * - (6, 7)
+     - the two-unit groups B1 of all six bank-sides, and two dummies at r = 3
+
+Switch lanes
+------------
+
+A group's buses end on a Metal4 connector left of the band, which drops to a
+Metal2 node strip along the group's lane. The strip joins the drains of the
+group's three switches, one finger each along the lane, so the extraction
+holds one device per schematic switch (126 a path). The devices of a kind are
+right-aligned, so that the vertical Metal4 lines cross every device of their
+row in its last 8, 4 or 2 um:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Width a unit
-     - Gate lines
+     - Phase lines
      - Terminal lines
    * - integrate
      - 8 um
@@ -65,18 +91,18 @@ device per schematic switch (126 a path):
      - ph18 to ph20
      - vcm
 
-A 4-unit group thus has a 32 um integrate switch. Each row has its Metal3
-gate lines above, its terminal lines below and a substrate tap on both sides,
-which keeps the widest devices within the 20 um latch-up reach (LU.b). Gate
-and terminal lines are 0.3 um wide at 1.6 um pitch, with a grounded Metal3
-shield between neighbours and outside each group of terminal lines. The
-shields start at the ground column on the left edge. Unshielded at 0.8 um,
-neighbouring lines coupled 63 fF across the array, which upset settling
-(see the notes on the settling bench). All
-transistors are 0.13 um long. The output hold capacitors (23.04 um square,
-0.8 pF each) stand at the right end of the array and reach outp and outn
-through their own via stacks. Bottom plates are Metal5 strips, one a column,
-joined in the dummy rows and taken to the substrate taps at the left edge.
+Terminal lines have a grounded line on each side, and the Metal3 sheet lies
+between the lines and the lanes. The source and drain contacts stand 0.45 um
+off the gate, so that the Metal1 strips along a finger are 0.93 um apart. Each
+lane ends in a substrate tap under grounded Metal1 and Metal2, which separates
+it from the next and keeps every device well within the 20 um latch-up reach.
+A lane takes four bus slots, five for a four-unit group. All transistors are
+0.13 um long.
+
+The hold capacitors (23.04 um square, 0.8 pF each) sit on their own Metal5
+plate below the lanes, and each top plate reaches its output line through
+TopVia1 on an island in that plate. Sheets wider than 30 um get holes where
+no drop runs (the slit rules).
 
 .. list-table::
    :header-rows: 1
@@ -84,77 +110,88 @@ joined in the dummy rows and taken to the substrate taps at the left edge.
    * - Port
      - Label
    * - vss
-     - Metal5 strip at the left edge
-   * - vcm, n0p, n0n, n1p, n1n, outp, outn
-     - left end of the Metal3 terminal line
-   * - ph0 to ph20
-     - left end of the Metal3 gate line
-
-Unit assignment
----------------
-
-For cell k of bank b, the near columns are c = 12k + 4b and c + 1 for side p
-and c + 2 and c + 3 for side n. The far columns are 95 - c and so on, with
-the rows of each column mirrored.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Group A, B halves
-     - Near column c (bottom, top)
-     - Column c + 1 (bottom, top)
-   * - 0
-     - 2, 6
-     - A, B
-     - B, B
-   * - 1
-     - 4, 4
-     - A, A
-     - B, B
-   * - 2
-     - 6, 2
-     - A, A
-     - A, B
-   * - 3
-     - 8, 0
-     - A, A
-     - A, A
+     - Metal5 at the lower left corner of the lower block
+   * - vcm, n0p, n0n, n1p, n1n, outp, outn, ph0 to ph20
+     - lower end of the Metal4 line
 
 Common centroid
 ---------------
 
 The extraction has no gradient, so the centroid is judged from the drawing.
 ``measure.centroid`` reads Magic's extraction of the built layout, takes every
-cap_cmim on a group node as a half unit, names its group from the gate lines
-of that node's read switch (to outp or outn) and integrate switch, and prints
-the largest distance of any group's area centroid from the centroid of all 192
-halves. The row
-``unit_centroid`` allows 0.5 um, half of what one half moved by one row does to
-the largest group (8 um over 8 halves). The drawn array gives 1.7e-13 um, 42
-groups and 192 halves (``python3 -m measure.centroid build/layout/sinc_core.ext``
-on the layout that ``make layout`` built from this script).
+cap_cmim on a group node as a half unit, names its group from the phase lines
+of that node's read and integrate switches, and prints the largest distance of
+any group's area centroid from the centroid of all 192 halves. The row
+``unit_centroid`` allows 0.5 um, half of what one half moved by one row does
+to the largest group (8.4 um over 8 halves). The drawn array gives
+4.0e-14 um, 42 groups and 192 halves.
 
-The planted fault ``tests/faults/layout_unmirrored_column.patch`` writes one far
-column in the near column's row order instead of mirroring it. Wiring and
-capacitance are unchanged, so LVS and the bank bench pass, and the centroid
-figure reads 4 um.
+The planted fault ``tests/faults/layout_unmirrored_column.patch`` trades the
+lower halves of rows 2 and 4 in column 0, so that one half of group A of bank 0,
+cell 2, side p and one of group B of bank 0, cell 0, side n are no longer
+point-symmetric to their upper halves. The connections stay the same, so LVS
+passes, and the centroid figure reads 2.8 um (``signoff run
+signoff/sinc_core.toml --only faults``: caught by ``unit_centroid``).
 
-Checks
-------
+Checks and wiring
+-----------------
 
-``signoff run signoff/sinc_core.toml`` ends SIGNOFF PASS: DRC in the kit's
-KLayout decks (density excepted) and LVS pass, the extraction is capacitance
-only, the area is 264,370 um², and the planted fault is caught by
-``unit_centroid``. The extraction holds 126 transistors and 2,249 wiring
-capacitors. The wiring on a group node is 92 to 152 fF, of which 42 to 92 fF
-is to ground, and each sampling line carries 149 to 157 fF to ground.
+``signoff run signoff/sinc_core.toml --only drc,lvs,pex`` passes DRC in the
+kit's KLayout decks (density excepted) and LVS, and gives an area of
+75,698 um². The extraction holds 126 transistors, 290 cap_cmim (192 halves,
+96 dummies, 2 hold capacitors) and 680 wiring capacitors.
 
-The bank bench (``benches/bank.sp``) drives the extracted bank's sampling nodes
-with held samples of two tones of 50 mV differential peak through about
+``measure.wiring`` (bench ``wiring``) prints the extracted wiring of every
+group, sampling and output node and the alias rejection that these
+capacitances leave for the bank bench's drive with ideal, settled switches
+(row ``wiring_rejection``, at least 52 dB). At typical, on the extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - To vss (fF)
+     - To nets with samples (fF)
+     - Out of proportion (fF)
+   * - one-unit group
+     - 188.7 to 191.5
+     - 3.3 to 4.3
+     - 6.1 to 9.0
+   * - two-unit group
+     - 367.2 to 369.7
+     - 6.6 to 8.4
+     - 4.0 to 4.6
+   * - three-unit group
+     - 544.6 to 547.6
+     - 8.8 to 11.6
+     - -1.3 to -1.0
+   * - four-unit group
+     - 720.1 to 723.8
+     - 13.0 to 16.4
+     - -6.8 to -6.5
+   * - n0p, n0n, n1p, n1n
+     - 134.3 to 139.3
+     - 10.5 to 10.7
+     -
+   * - outp, outn, besides the 0.8 pF hold capacitor
+     - 149.3 to 150.9
+     - 16.6
+     -
+
+The wiring is 1.86 times the units' capacitance, almost all of it in
+proportion to the unit count. The computed rejection is 55.28 dB at typical,
+55.72 dB at the slow corners and 54.80 dB at the fast corners (``signoff sim
+signoff/sinc_core.toml wiring --corner NAME``).
+
+Bank bench
+----------
+
+The bank bench (``benches/bank.sp``) drives the extracted bank's sampling
+nodes with held samples of two tones of 50 mV differential peak through about
 300 ohm of rppd, clocks it from the sequencer RTL through the phase drivers,
-and takes a 32-sample FFT of the held output. Figures of the sign-off run of
-``.ci/run``, on the extraction:
+and takes a 32-sample FFT of the held output. Figures of ``signoff sim
+signoff/sinc_core.toml bank --corner NAME``, on the extraction (27 s of CPU at
+typical, 40 s on the first drawing):
 
 .. list-table::
    :header-rows: 1
@@ -163,39 +200,66 @@ and takes a 32-sample FFT of the held output. Figures of the sign-off run of
      - Alias rejection (dB)
      - In-channel gain (dB)
    * - typical
-     - 44.64
-     - -0.64
+     - 60.03
+     - -0.77
    * - slow_cold
-     - 46.79
-     - -0.69
+     - 54.88
+     - -0.99
    * - slow_hot
-     - 47.22
-     - -0.70
+     - 54.02
+     - -1.00
    * - fast_cold
-     - 42.65
-     - -0.61
+     - 57.38
+     - -0.64
    * - fast_hot
-     - 42.85
-     - -0.65
+     - 58.12
+     - -0.67
 
-The row ``bank_alias_rejection`` needs 40 dB. The five runs took 328 s of wall
-time side by side, with the channel sign-off on the same cores, and about
-150 s alone. The schematic bank, with no wiring, gave 62.4 dB at typical in a
-scratch copy of the same deck, and the per-half drawing 55.4 to 66.7 dB. The
-shared bus spans the whole array, so its capacitance is not in proportion to
-the group's unit count, and that sets the rejection
-(``doc/notes/bank_wiring.rst``).
+The row ``bank_alias_rejection`` needs 40 dB. The first drawing, a row of 96
+columns with a bus a group across the whole array, read 42.65 to 47.22 dB in
+the sign-off run of ``.ci/run``.
+
+The bench ``taps`` (``benches/bank_taps.sp``) holds one sample of one window
+on a sampling node at a time, for every cell of every bank, and
+``measure.taps`` prints the eight taps referred to the node (scaled to 16
+units), their largest spread over the banks, the largest weight that a sample
+puts on an output read before it was taken (``newer``) and the output hold
+factor. At typical, on the extractions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - c0 to c7
+     - Spread
+     - Newer
+     - Hold
+   * - planned
+     - 1, 2, 3, 4, 3, 2, 1, 0
+     -
+     -
+     -
+   * - this one
+     - 1.023, 2.009, 2.985, 3.967, 2.973, 2.009, 1.027, 0.007
+     - 0.050
+     - 0.017
+     - 0.186
+   * - the first drawing
+     - 1.206, 1.982, 2.815, 3.889, 2.830, 2.057, 1.265, -0.044
+     - 0.049
+     - -0.079
+     - 0.328
+
+The hold factor is the hold capacitor's share of the read charge, smaller
+here because the read groups carry their wiring.
 
 Channel benches on the extraction
 ---------------------------------
 
-The channel configuration gives ``sinc_core`` its layout (a ``[[cell]]`` entry
-with ``parasitics = "c"``), so the channel, settle, power and impulse benches
-run on this extraction in both paths. Their probes use the extraction's flat
-names (``xdut.xsinci.xbank0_xc0_ap``). Three changes were needed before the
-extraction gave sound figures, each with its note: the transient decks select
-KLU and a 1 Gohm shunt, because the operating point otherwise failed and the
-LNTA started with its outputs at the supply; the sampling and gate lines are
-shielded, because the n1 bus kicked the n0 bus in the middle of a window; and
-every floating node of the sampling network starts at vcm, because vcm sagged
-under the first resets and the common mode drifted through the record.
+The channel run at typical (``signoff sim signoff/rio_sinc.toml channel
+--corner typical --samples 0``) on this extraction gives a conversion gain of
+17.93 dB and an alias rejection of 67.07 dB in 199.8 s of analysis and 28,944
+time points. On the first drawing the same command gave 21.04 dB and 61.92 dB
+in 218.5 s and 28,660 time points, with 2,769 elements in the extracted bank
+against 1,096 here. The wiring adds to each cell's capacitance and lowers the
+charge-sampling gain, and the other corners were not run on this drawing.

@@ -16,4 +16,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1600, 600)
+
+# the image keeps the block's aspect ratio at 900 pixels wide
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, 900, round(900 * box.height() / box.width()))

@@ -135,7 +135,8 @@ def groups_of(network):
 
 
 def node_table(network):
-    """For every group, sampling and output node: units, to vss, to quiet nets, to nets with samples (F)."""
+    """For every group, sampling and output node: its MIM, wiring to vss, to quiet nets and to nets
+    that carry samples (F); an output's MIM is its hold capacitor."""
     groups = groups_of(network)
     wiring = {net: defaultdict(float) for net in list(groups) + list(SAMPLING) + list(OUTPUTS)}
     for a, b, farads in network.capacitors:
@@ -144,8 +145,7 @@ def node_table(network):
                 wiring[here][there] += farads
     table = {}
     for net, neighbours in wiring.items():
-        units = network.units.get(net, 0.0)
-        own = units if net in groups else 0.0
+        own = network.units.get(net, 0.0)
         ground = neighbours.get("vss", 0.0) - own
         quiet = sum(value for other, value in neighbours.items() if other in QUIET and other != "vss")
         signal = sum(value for other, value in neighbours.items() if other not in QUIET)
@@ -345,7 +345,7 @@ def main(argv=None):
         table, groups = node_table(network)
         over, ratio = excess(table, groups)
 
-        lines = [f"{'node':<16}{'units':>8}{'vss':>8}{'quiet':>8}{'signal':>8}{'excess':>8}   (fF)"]
+        lines = [f"{'node':<16}{'mim':>8}{'vss':>8}{'quiet':>8}{'signal':>8}{'excess':>8}   (fF)"]
         for net in sorted(table, key=lambda name: (name not in groups, name)):
             row = table[net]
             extra = f"{over[net] * 1e15:>8.2f}" if net in over else ""
