@@ -61,7 +61,7 @@ set pitch 0.82
 set edge 0.6
 
 # column slots: the Metal4 drops in the blocks and the Metal2 drops in the band, with a grounded
-# line between every two; a half's top plate drops in the row gap above its slot
+# line between every two; a half's top plate drops over its slot in the row gap on its band side
 set slot0 1.66
 # the top plate spans every pad position of its column, so that no pad juts out past it
 set plate_left [expr {$slot0 - 0.82}]
@@ -174,8 +174,8 @@ foreach kind {integrate read reset} {
 }
 set lane_left [expr {$x - 0.5}]
 
-# ground sheets: Metal5 under the MIM and over the rest, Metal3 under everything but the hold
-# capacitors; the lines run down to the ports below the lower block
+# ground sheets: Metal5 under each block, Metal3 under the band and the lanes; the lines run down
+# to the ports below the lower block
 set port_y [expr {$bottom_edge - 6.0}]
 set cap 23.04
 set cap_y [expr {$port_y - 2 * $cap - 10.0}]
@@ -250,7 +250,7 @@ foreach unit $units {
     }
 }
 
-# dummies: the rings and the two places of the column pair without a unit
+# dummies: the rings, and the places at r = 3 in columns 6 and 7 that no unit takes
 for {set column -1} {$column <= $columns} {incr column} {
     for {set r -1} {$r <= $rows} {incr r} {
         foreach above {1 0} {
@@ -291,7 +291,7 @@ via via4 [expr {$bus_right + 0.45}] -0.2
 via via4 [expr {$bus_right + 0.45}] [expr {$height + 0.2}]
 for {set k 0} {$k < [llength $slots]} {incr k} {
     set key [lindex $slots $k]
-    if {$key in {tap spare}} {continue}
+    if {$key eq "spare"} {continue}
     set y [bus_y $k]
     rect m4 [expr {$connector - 0.1}] [expr {$y - 0.1}] $bus_right [expr {$y + 0.1}]
     dict lappend bus_slots $key $k
@@ -380,8 +380,9 @@ foreach kind {integrate read reset} {
     }
 }
 
-# output hold capacitors, half the read capacitance, one above the other below the read lines;
-# each top plate reaches its line through TopVia1 on an island in the Metal5 sheet
+# output hold capacitors, half the read capacitance, one above the other below the read lines on
+# a Metal5 plate tied to the lower block's; each top plate reaches its line through TopVia1 on an
+# island in that plate
 set cap_x [expr {[dict get $line_x outn] - $cap - 6.0}]
 rect m5 [expr {$cap_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$cap_x + $cap + 0.6}] [expr {$cap_y + 2 * $cap + 6.6}]
 rect m5 [expr {$cap_x + $cap}] [expr {$port_y - 4.0}] [expr {$left_edge}] [expr {$port_y - 1.0}]
