@@ -33,10 +33,10 @@ xdrv vdd 0
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10
 + ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 sinc_drivers
 
-* ring slot 0 falls in the 8th clk2 period after the reset above; hop h holds bank h mod 3.
+* with the reset above, ring slot 0 falls in clk2 period 8, counting from 0; hop h holds bank h mod 3.
 * Each sample is held from its window's opening until 288 ps after the window closes, so its
 * select is off before the node returns to zero and the next select on the node never sees it;
-* held longer, the 300 ohm source leaves 6% of it on that next cell. Every other window is zero,
+* held longer, the 300 ohm source leaves about 6% of it on that next cell. Every other window is zero,
 * and n1 is driven straight, so the taps are referred to the node.
 .func edge(t) {min(1, max(0, t/30p))}
 .func held(t, start) {edge(t-start) - edge(t-start-0.375*tlo)}

@@ -14,7 +14,8 @@ DEFAULT_NAME = "bank_taps.txt"
 FC = 433.92e6
 SLOT = 1 / (2 * FC)
 
-# the RTL sequencer, reset at 5.3 ns, puts ring slot 0 (bank 0, cell 0) in the 8th clk2 period
+# with its reset released at 5.3 ns, the RTL sequencer puts ring slot 0 (bank 0, cell 0) in clk2
+# period 8, counting from 0
 RING_START = 8
 
 # output taken 150 ps before the clk2 edge that ends slot 3, as the bank bench does
