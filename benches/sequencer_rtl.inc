@@ -8,12 +8,8 @@
 + phase_q4 phase_q5 phase_q6 phase_q7 phase_q8 phase_q9 phase_q10 phase_q11 phase_q12 phase_q13
 + phase_q14 phase_q15 phase_q16 phase_q17 phase_q18 phase_q19 phase_q20
 
-* input pins of the synthesised netlist, from the typical Liberty: clk2 reaches 26 flop clocks
-* and an inv_8 (94.5 fF), rst_n three flop resets (15.3 fF), lo_half one flop input (1.4 fF,
-* below the smallest MIM, so a gate)
-xload_clk2 clk2 vss cap_cmim w=7.88u l=7.88u
-xload_rst rst_n vss cap_cmim w=3.14u l=3.14u
-xload_half vss lo_half vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1
+xpins vss clk2 rst_n lo_half sequencer_pins
+.include benches/sequencer_pins.inc
 
 * inputs, threshold at half the supply
 asense [lo_half rst_n clk2] [d_lo_half d_rst_n d_clk2] sequencer_sense

@@ -8,62 +8,116 @@ module sequencer (
     output logic [20:0] phase_q
 );
 
-    // reset release on each ring's own edge
-    logic [1:0] sync_i;
-    logic       rst_i_n;
-    logic       rst_q_n;
+    // reset release, one synchroniser for each clk2 edge
+    // The last stage is copied so that each copy drives the resets of three to nine flops,
+    // because one flop driving every reset of an edge is too slow for the recovery check.
+    // The copies sit in modules of their own, so synthesis does not merge them back into one.
+    localparam int RISE_GROUPS = 5;
+    localparam int FALL_GROUPS = 5;
+
+    logic                     rise_first;
+    logic                     fall_first;
+    logic [RISE_GROUPS - 1:0] rise_ready;
+    logic [FALL_GROUPS - 1:0] fall_ready;
 
     always_ff @(posedge clk2 or negedge rst_n)
-        if (!rst_n) sync_i <= 2'b00;
-        else        sync_i <= {sync_i[0], 1'b1};
+        if (!rst_n) rise_first <= 1'b0;
+        else        rise_first <= 1'b1;
 
-    assign rst_i_n = sync_i[1];
-
-    // the Q ring leaves reset only after the I ring has
     always_ff @(negedge clk2 or negedge rst_n)
-        if (!rst_n) rst_q_n <= 1'b0;
-        else        rst_q_n <= rst_i_n;
+        if (!rst_n) fall_first <= 1'b0;
+        else        fall_first <= 1'b1;
 
-    // slot parity, sampled while lo_half is stable
-    logic after_plus;
+    for (genvar group = 0; group < RISE_GROUPS; group++) begin : rise_release
+        release_rise copy (.clk2(clk2), .rst_n(rst_n), .ready(rise_first), .release_n(rise_ready[group]));
+    end
 
-    always_ff @(negedge clk2 or negedge rst_i_n)
-        if (!rst_i_n) after_plus <= 1'b0;
-        else          after_plus <= lo_half;
+    for (genvar group = 0; group < FALL_GROUPS; group++) begin : fall_release
+        release_fall copy (.clk2(clk2), .rst_n(rst_n), .ready(fall_first), .release_n(fall_ready[group]));
+    end
+
+    // slot parity, sampled while lo_half is steady
+    // plus_seen holds lo_half of the window that just closed and plus_before that of the one
+    // before it, so an I- window after an I+ window is known a whole cycle before the next edge.
+    logic plus_seen;
+    logic plus_before;
+
+    always_ff @(negedge clk2 or negedge fall_ready[4])
+        if (!fall_ready[4]) begin
+            plus_seen   <= 1'b0;
+            plus_before <= 1'b0;
+        end else begin
+            plus_seen   <= lo_half;
+            plus_before <= plus_seen;
+        end
 
     // I ring: lead_i[s] is high from R(s-1) to R(s), trail_i[s] from F(s-1) to F(s).
-    // Stage 0 loads only on the edge that opens slot 11 (an I- window), so slot 0
-    // always falls on I+. At that edge a token in step sits on an odd stage, so
-    // the repair NOR looks at the odd stages alone. A token out of step reaches
-    // stage 11 on the other edges and is dropped, so every fault is gone within
-    // one revolution.
+    // A leading stage feeds its trailing copy half a period later, so it drives nothing else
+    // but the next stage and its select gate; the read taps come from copies of their own.
+    // Stage 0 loads only on the edge that opens slot 11 (an I- window), so slot 0 always falls
+    // on I+. The decision is taken at the falling edge before, from the trailing copies: a
+    // token in step then sits on an even stage below 10, or on stage 10, which is the one
+    // leaving. A token out of step reaches stage 11 on the other edges and is dropped, so
+    // every fault is gone within one revolution.
     logic [11:0] lead_i;
     logic [11:0] trail_i;
     logic        load_i;
 
-    assign load_i = after_plus & ~(lead_i[1] | lead_i[3] | lead_i[5] | lead_i[7] | lead_i[9]);
+    always_ff @(negedge clk2 or negedge fall_ready[4])
+        if (!fall_ready[4])
+            load_i <= 1'b0;
+        else
+            load_i <= plus_before & ~plus_seen
+                      & ~(trail_i[0] | trail_i[2] | trail_i[4] | trail_i[6] | trail_i[8]);
 
-    always_ff @(posedge clk2 or negedge rst_i_n)
-        if (!rst_i_n) lead_i <= '0;
-        else          lead_i <= {lead_i[10:0], load_i};
+    always_ff @(posedge clk2 or negedge rise_ready[0])
+        if (!rise_ready[0]) lead_i[5:0] <= '0;
+        else                lead_i[5:0] <= {lead_i[4:0], load_i};
 
-    always_ff @(negedge clk2 or negedge rst_i_n)
-        if (!rst_i_n) trail_i <= '0;
-        else          trail_i <= lead_i;
+    always_ff @(posedge clk2 or negedge rise_ready[1])
+        if (!rise_ready[1]) lead_i[11:6] <= '0;
+        else                lead_i[11:6] <= lead_i[10:5];
 
-    // Q ring on the opposite edge. Its stage 0 is loaded from stage 0 of the I
-    // ring, so it can never settle out of step with it, and a stray Q token
-    // falls off stage 11.
+    always_ff @(negedge clk2 or negedge fall_ready[0])
+        if (!fall_ready[0]) trail_i[5:0] <= '0;
+        else                trail_i[5:0] <= lead_i[5:0];
+
+    always_ff @(negedge clk2 or negedge fall_ready[1])
+        if (!fall_ready[1]) trail_i[11:6] <= '0;
+        else                trail_i[11:6] <= lead_i[11:6];
+
+    logic [2:0] read_i;
+
+    always_ff @(posedge clk2 or negedge rise_ready[4])
+        if (!rise_ready[4]) read_i <= '0;
+        else                read_i <= {lead_i[8], lead_i[4], lead_i[0]};
+
+    // Q ring on the opposite edge. Its stage 0 takes the token that loads stage 0 of the I
+    // ring, half a period later, so it can never settle out of step with it, and a stray Q
+    // token falls off stage 11.
     logic [11:0] lead_q;
     logic [11:0] trail_q;
+    logic [2:0]  read_q;
 
-    always_ff @(negedge clk2 or negedge rst_q_n)
-        if (!rst_q_n) lead_q <= '0;
-        else          lead_q <= {lead_q[10:0], lead_i[0]};
+    always_ff @(negedge clk2 or negedge fall_ready[2])
+        if (!fall_ready[2]) lead_q[5:0] <= '0;
+        else                lead_q[5:0] <= {lead_q[4:0], load_i};
 
-    always_ff @(posedge clk2 or negedge rst_q_n)
-        if (!rst_q_n) trail_q <= '0;
-        else          trail_q <= lead_q;
+    always_ff @(negedge clk2 or negedge fall_ready[3])
+        if (!fall_ready[3]) lead_q[11:6] <= '0;
+        else                lead_q[11:6] <= lead_q[10:5];
+
+    always_ff @(posedge clk2 or negedge rise_ready[2])
+        if (!rise_ready[2]) trail_q[5:0] <= '0;
+        else                trail_q[5:0] <= lead_q[5:0];
+
+    always_ff @(posedge clk2 or negedge rise_ready[3])
+        if (!rise_ready[3]) trail_q[11:6] <= '0;
+        else                trail_q[11:6] <= lead_q[11:6];
+
+    always_ff @(negedge clk2 or negedge fall_ready[4])
+        if (!fall_ready[4]) read_q <= '0;
+        else                read_q <= {lead_q[8], lead_q[4], lead_q[0]};
 
     // phase taps
     always_comb begin
@@ -71,14 +125,42 @@ module sequencer (
         phase_q[11:0] = lead_q | trail_q;
 
         for (int bank = 0; bank < 3; bank++) begin
-            phase_i[12 + (bank + 1) % 3] = lead_i[4 * bank + 1];
-            phase_i[15 + (bank + 2) % 3] = lead_i[4 * bank + 1];
+            phase_i[12 + (bank + 1) % 3] = read_i[bank];
+            phase_i[15 + (bank + 2) % 3] = read_i[bank];
             phase_i[18 + (bank + 1) % 3] = trail_i[4 * bank + 2];
 
-            phase_q[12 + (bank + 1) % 3] = lead_q[4 * bank + 1];
-            phase_q[15 + (bank + 2) % 3] = lead_q[4 * bank + 1];
+            phase_q[12 + (bank + 1) % 3] = read_q[bank];
+            phase_q[15 + (bank + 2) % 3] = read_q[bank];
             phase_q[18 + (bank + 1) % 3] = trail_q[4 * bank + 2];
         end
     end
+
+endmodule
+
+(* keep_hierarchy *)
+module release_rise (
+    input  logic clk2,
+    input  logic rst_n,
+    input  logic ready,
+    output logic release_n
+);
+
+    always_ff @(posedge clk2 or negedge rst_n)
+        if (!rst_n) release_n <= 1'b0;
+        else        release_n <= ready;
+
+endmodule
+
+(* keep_hierarchy *)
+module release_fall (
+    input  logic clk2,
+    input  logic rst_n,
+    input  logic ready,
+    output logic release_n
+);
+
+    always_ff @(negedge clk2 or negedge rst_n)
+        if (!rst_n) release_n <= 1'b0;
+        else        release_n <= ready;
 
 endmodule
