@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 .PHONY: all deps build layout channel impulse skew crossed compression receiver-nf test signoff-sinc-core signoff-channel clean
 

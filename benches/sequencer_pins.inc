@@ -4,7 +4,7 @@
 * smallest MIM, so a gate)
 
 .subckt sequencer_pins vss clk2 rst_n lo_half
-xload_clk2 clk2 vss cap_cmim w=8.89u l=8.89u
+xload_clk2 clk2 vss cap_cmim w=4.42u l=4.42u
 xload_rst rst_n vss cap_cmim w=6.27u l=6.27u
 xload_half vss lo_half vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1
 .ends sequencer_pins

@@ -27,9 +27,10 @@ cosim:
 
 synth:
 	@mkdir -p $(RTL_BUILD)
-	@rm -f $(RTL_BUILD)/sequencer_synth.v $(RTL_BUILD)/sequencer_synth.spice $(RTL_BUILD)/synth_stat.txt
+	@rm -f $(RTL_BUILD)/sequencer_mapped.v $(RTL_BUILD)/sequencer_synth.v $(RTL_BUILD)/sequencer_synth.spice $(RTL_BUILD)/synth_stat.txt
 	TMPDIR=/tmp STDCELL_LIB=$(RTL_LIBERTY) RTL_BUILD=$(RTL_BUILD) \
 	  yosys -q -l $(RTL_BUILD)/synth.log -c rtl/synth.tcl
+	python3 rtl/nand_selects.py $(RTL_BUILD)/sequencer_mapped.v $(RTL_BUILD)/sequencer_synth.v
 	python3 rtl/to_spice.py $(RTL_BUILD)/sequencer_synth.v $(RTL_STDCELL)/spice/sg13g2_stdcell.spice \
 	  $(RTL_BUILD)/sequencer_synth.spice
 

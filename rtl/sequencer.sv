@@ -9,10 +9,10 @@ module sequencer (
 );
 
     // reset release, one synchroniser for each clk2 edge
-    // The last stage is copied so that each copy drives the resets of three to nine flops,
+    // The last stage is copied so that each copy drives the resets of one group of flops,
     // because one flop driving every reset of an edge is too slow for the recovery check.
     // The copies sit in modules of their own, so synthesis does not merge them back into one.
-    localparam int RISE_GROUPS = 5;
+    localparam int RISE_GROUPS = 4;
     localparam int FALL_GROUPS = 5;
 
     logic                     rise_first;
@@ -42,8 +42,8 @@ module sequencer (
     logic plus_seen;
     logic plus_before;
 
-    always_ff @(negedge clk2 or negedge fall_ready[4])
-        if (!fall_ready[4]) begin
+    always_ff @(negedge clk2 or negedge fall_ready[2])
+        if (!fall_ready[2]) begin
             plus_seen   <= 1'b0;
             plus_before <= 1'b0;
         end else begin
@@ -53,85 +53,100 @@ module sequencer (
 
     // I ring: lead_i[s] is high from R(s-1) to R(s), trail_i[s] from F(s-1) to F(s).
     // A leading stage feeds its trailing copy half a period later, so it drives nothing else
-    // but the next stage and its select gate; the read taps come from copies of their own.
+    // but the next stage. The select gates and the read and reset taps take copies of their
+    // own, each set on the same edge as the stage that it stands for.
     // Stage 0 loads only on the edge that opens slot 11 (an I- window), so slot 0 always falls
     // on I+. The decision is taken at the falling edge before, from the trailing copies: a
     // token in step then sits on an even stage below 10, or on stage 10, which is the one
     // leaving. A token out of step reaches stage 11 on the other edges and is dropped, so
     // every fault is gone within one revolution.
+    // load_i crosses to the rising edge in half a period, so it drives the two stage-0 flops
+    // of the I ring alone, and load_q carries the same decision to the Q ring.
     logic [11:0] lead_i;
     logic [11:0] trail_i;
+    logic        load_next;
     logic        load_i;
+    logic        load_q;
+
+    assign load_next = plus_before & ~plus_seen
+                       & ~(trail_i[0] | trail_i[2] | trail_i[4] | trail_i[6] | trail_i[8]);
+
+    always_ff @(negedge clk2 or negedge fall_ready[2])
+        if (!fall_ready[2]) load_i <= 1'b0;
+        else                load_i <= load_next;
 
     always_ff @(negedge clk2 or negedge fall_ready[4])
-        if (!fall_ready[4])
-            load_i <= 1'b0;
-        else
-            load_i <= plus_before & ~plus_seen
-                      & ~(trail_i[0] | trail_i[2] | trail_i[4] | trail_i[6] | trail_i[8]);
+        if (!fall_ready[4]) load_q <= 1'b0;
+        else                load_q <= load_next;
 
     always_ff @(posedge clk2 or negedge rise_ready[0])
-        if (!rise_ready[0]) lead_i[5:0] <= '0;
-        else                lead_i[5:0] <= {lead_i[4:0], load_i};
-
-    always_ff @(posedge clk2 or negedge rise_ready[1])
-        if (!rise_ready[1]) lead_i[11:6] <= '0;
-        else                lead_i[11:6] <= lead_i[10:5];
+        if (!rise_ready[0]) lead_i <= '0;
+        else                lead_i <= {lead_i[10:0], load_i};
 
     always_ff @(negedge clk2 or negedge fall_ready[0])
-        if (!fall_ready[0]) trail_i[5:0] <= '0;
-        else                trail_i[5:0] <= lead_i[5:0];
+        if (!fall_ready[0]) trail_i <= '0;
+        else                trail_i <= lead_i;
 
-    always_ff @(negedge clk2 or negedge fall_ready[1])
-        if (!fall_ready[1]) trail_i[11:6] <= '0;
-        else                trail_i[11:6] <= lead_i[11:6];
+    logic [11:0] lead_copy_i;
+    logic [2:0]  read_i;
+    logic [2:0]  clear_i;
 
-    logic [2:0] read_i;
+    always_ff @(posedge clk2 or negedge rise_ready[2])
+        if (!rise_ready[2]) lead_copy_i <= '0;
+        else                lead_copy_i <= {lead_i[10:0], load_i};
 
-    always_ff @(posedge clk2 or negedge rise_ready[4])
-        if (!rise_ready[4]) read_i <= '0;
-        else                read_i <= {lead_i[8], lead_i[4], lead_i[0]};
+    // a reset of their own, or synthesis merges them with stages 1, 5 and 9
+    always_ff @(posedge clk2 or negedge rise_ready[3])
+        if (!rise_ready[3]) read_i <= '0;
+        else                read_i <= {lead_copy_i[8], lead_copy_i[4], lead_copy_i[0]};
+
+    always_ff @(negedge clk2 or negedge fall_ready[4])
+        if (!fall_ready[4]) clear_i <= '0;
+        else                clear_i <= {trail_i[9], trail_i[5], trail_i[1]};
 
     // Q ring on the opposite edge. Its stage 0 takes the token that loads stage 0 of the I
     // ring, half a period later, so it can never settle out of step with it, and a stray Q
-    // token falls off stage 11.
+    // token falls off stage 11. Its trailing stages copy the I ring's leading copies, which
+    // hold the same token a full period earlier, so no Q path crosses in half a period.
     logic [11:0] lead_q;
+    logic [11:0] lead_copy_q;
     logic [11:0] trail_q;
     logic [2:0]  read_q;
+    logic [2:0]  clear_q;
 
-    always_ff @(negedge clk2 or negedge fall_ready[2])
-        if (!fall_ready[2]) lead_q[5:0] <= '0;
-        else                lead_q[5:0] <= {lead_q[4:0], load_i};
+    always_ff @(negedge clk2 or negedge fall_ready[1])
+        if (!fall_ready[1]) lead_q <= '0;
+        else                lead_q <= {lead_q[10:0], load_q};
 
     always_ff @(negedge clk2 or negedge fall_ready[3])
-        if (!fall_ready[3]) lead_q[11:6] <= '0;
-        else                lead_q[11:6] <= lead_q[10:5];
+        if (!fall_ready[3]) lead_copy_q <= '0;
+        else                lead_copy_q <= {lead_q[10:0], load_q};
 
-    always_ff @(posedge clk2 or negedge rise_ready[2])
-        if (!rise_ready[2]) trail_q[5:0] <= '0;
-        else                trail_q[5:0] <= lead_q[5:0];
+    always_ff @(posedge clk2 or negedge rise_ready[1])
+        if (!rise_ready[1]) trail_q <= '0;
+        else                trail_q <= lead_copy_i;
+
+    always_ff @(negedge clk2 or negedge fall_ready[2])
+        if (!fall_ready[2]) read_q <= '0;
+        else                read_q <= {lead_q[8], lead_q[4], lead_q[0]};
 
     always_ff @(posedge clk2 or negedge rise_ready[3])
-        if (!rise_ready[3]) trail_q[11:6] <= '0;
-        else                trail_q[11:6] <= lead_q[11:6];
-
-    always_ff @(negedge clk2 or negedge fall_ready[4])
-        if (!fall_ready[4]) read_q <= '0;
-        else                read_q <= {lead_q[8], lead_q[4], lead_q[0]};
+        if (!rise_ready[3]) clear_q <= '0;
+        else                clear_q <= {trail_q[9], trail_q[5], trail_q[1]};
 
     // phase taps
     always_comb begin
-        phase_i[11:0] = lead_i | trail_i;
-        phase_q[11:0] = lead_q | trail_q;
+        phase_i[11:0] = lead_copy_i | trail_i;
+        phase_q[11:0] = lead_copy_q | trail_q;
 
         for (int bank = 0; bank < 3; bank++) begin
             phase_i[12 + (bank + 1) % 3] = read_i[bank];
             phase_i[15 + (bank + 2) % 3] = read_i[bank];
-            phase_i[18 + (bank + 1) % 3] = trail_i[4 * bank + 2];
+            phase_i[18 + (bank + 1) % 3] = clear_i[bank];
 
             phase_q[12 + (bank + 1) % 3] = read_q[bank];
             phase_q[15 + (bank + 2) % 3] = read_q[bank];
-            phase_q[18 + (bank + 1) % 3] = trail_q[4 * bank + 2];
+            phase_q[18 + (bank + 1) % 3] = clear_q[bank];
         end
     end
 

@@ -34,4 +34,4 @@ opt_clean -purge
 
 check -assert
 tee -o $build/synth_stat.txt stat -liberty $liberty
-write_verilog -noattr -noexpr $build/sequencer_synth.v
+write_verilog -noattr -noexpr $build/sequencer_mapped.v
