@@ -37,18 +37,19 @@ module sequencer (
     end
 
     // slot parity, sampled while lo_half is steady
-    // plus_seen holds lo_half of the window that just closed and plus_before that of the one
-    // before it, so an I- window after an I+ window is known a whole cycle before the next edge.
+    // plus_seen holds lo_half of the window that just closed, so an I- window, and with it the
+    // I+ window that follows, is known a whole cycle before the next edge. primed holds the
+    // decision off until plus_seen has taken its first sample after reset.
     logic plus_seen;
-    logic plus_before;
+    logic primed;
 
     always_ff @(negedge clk2 or negedge fall_ready[2])
         if (!fall_ready[2]) begin
-            plus_seen   <= 1'b0;
-            plus_before <= 1'b0;
+            plus_seen <= 1'b0;
+            primed    <= 1'b0;
         end else begin
-            plus_seen   <= lo_half;
-            plus_before <= plus_seen;
+            plus_seen <= lo_half;
+            primed    <= 1'b1;
         end
 
     // I ring: lead_i[s] is high from R(s-1) to R(s), trail_i[s] from F(s-1) to F(s).
@@ -68,7 +69,7 @@ module sequencer (
     logic        load_i;
     logic        load_q;
 
-    assign load_next = plus_before & ~plus_seen
+    assign load_next = primed & ~plus_seen
                        & ~(trail_i[0] | trail_i[2] | trail_i[4] | trail_i[6] | trail_i[8]);
 
     always_ff @(negedge clk2 or negedge fall_ready[2])
