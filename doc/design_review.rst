@@ -220,3 +220,42 @@ exist yet, the row names the part that will bring it, and the item stands on
        to 2e-3, with gain and rejection checked against the old settings;
        the power run averages two bank cycles.
      - CPU times in ``doc/runtime.rst``; the CI wall time of each landing.
+   * - R21
+     - serious
+     - Pre-route timing of the first synthesised sequencer at the slow
+       Liberty corner with 5% derate: -0.76 ns of recovery on the
+       falling-edge flops from the rising-edge reset synchroniser, -0.04 ns
+       through the load gate into stage 0.
+     - A reset synchroniser for each clk2 edge with copied last stages; the
+       load decision a cycle earlier from the trailing copies, straight into
+       stage 0; leading stages that drive only the next stage and their
+       copies.
+     - Pre-route timing at slow: 0.086 ns setup, 0.180 ns recovery
+       (``doc/notes/sequencer_timing.rst``). Routed: ``flow`` rows
+       ``setup_slack_slow`` (-0.031 ns, pending), ``hold_slack_slow``,
+       ``setup_slack_fast``, ``hold_slack_fast``, ``route_violations``.
+   * - R25
+     - serious
+     - clk2 is not symmetric (high for 556 ps at slow_hot, period
+       alternating 1137 and 1168 ps), and a select set late reaches 90%
+       inside its window.
+     - The SDC takes clk2's measured waveform with 20 ps of uncertainty, and
+       a latest output bound from the window at the switch gate through the
+       phase driver (0.80 ns after a rising edge at slow_hot).
+     - ``clock`` at every corner; ``settle`` at slow_cold with the routed
+       slow delays (0.70%).
+   * - R27
+     - serious
+     - ``temper`` cannot be read in a deck's ``.if``, and per-output routed
+       delays would scatter the phase edges into breakpoints of their own.
+     - Delays grouped by ring, clk2 edge and output edge, chosen by
+       ``{vdd}``, with the cells' own edges (``benches/sequencer_delays.inc``,
+       written by the flow bench).
+     - Channel CPU time at slow_hot and fast_cold against the last
+       sign-off run; ``flow`` row ``routed_delays_current``.
+   * - R31
+     - minor
+     - Break-before-make had no figure at the slow or fast corner.
+     - The flow bench computes each node's margin at each Liberty corner
+       from the routed delays.
+     - ``flow`` row ``break_before_make`` (0.281 ns worst, node i0 at slow).
