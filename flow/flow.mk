@@ -3,9 +3,11 @@ FLOW_CONFIG := flow/config.mk
 
 .PHONY: flow flow-bench
 
-# the kit's stock OpenROAD flow, synthesis to routed database; its make lvs is left out, as it
-# fails as installed
-flow: synth
+# the kit's stock OpenROAD flow, from the netlist of make synth to the routed database; its
+# make lvs is left out, as it fails as installed. The netlist is not made again here, because
+# the power bench reads it while the flow bench runs beside it.
+flow:
+	@test -s build/rtl/sequencer_synth.v || { echo "no build/rtl/sequencer_synth.v: run make synth"; exit 1; }
 	@rm -rf $(FLOW_BUILD)
 	@mkdir -p $(FLOW_BUILD)
 	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/$(FLOW_CONFIG) \
