@@ -19,7 +19,7 @@ export PLACE_DENSITY = 0.65
 # Liberty's fanout limit of 8 binds the clock tree too. Strong tree buffers keep its latency,
 # which every phase output carries, short.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 -sink_clustering_max_diameter 100 \
-  -distance_between_buffers 100 -root_buf sg13g2_buf_16 -tree_buf sg13g2_buf_8 -buf_list sg13g2_buf_8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_8 \
   -dont_use_dummy_load
 
 # the phase outputs drive one phase driver each, so no port buffers

@@ -33,13 +33,16 @@ set_false_path -from [get_ports rst_n]
 # corners (814 ps at slow_cold, 999 ps at fast_cold). Each edge's outputs are captured by the
 # opposite edge, so each bound is counted from the edge that launched them.
 # The lags were measured from the edges themselves, short period included, so the bound after
-# a falling edge adds back the clock uncertainty that its check takes off.
+# a falling edge adds back the clock uncertainty that its check takes off. The bound holds for
+# an output's rising edge, which sets a select, read or reset. How late one may clear depends
+# on how soon the next select on its node is set at the same corner, so the flow bench judges
+# clearing by each node's break-before-make margin instead.
 set latest_rise 0.80
 set latest_fall 0.82
 set earliest 0.1
 set phases [get_ports {phase_i[*] phase_q[*]}]
-set_output_delay -clock clk2 -clock_fall -max [expr {$high - $latest_rise}] $phases
-set_output_delay -clock clk2 -max [expr {$period - $high - $latest_fall - $setup_uncertainty}] \
+set_output_delay -clock clk2 -clock_fall -max -rise [expr {$high - $latest_rise}] $phases
+set_output_delay -clock clk2 -max -rise [expr {$period - $high - $latest_fall - $setup_uncertainty}] \
     -add_delay $phases
 
 # Earliest: a select never clears before its sampling switch has opened.

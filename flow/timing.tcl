@@ -14,7 +14,8 @@ puts [format "setup_slack %.4f" [sta::time_sta_ui [sta::worst_slack_cmd max]]]
 puts [format "hold_slack %.4f" [sta::time_sta_ui [sta::worst_slack_cmd min]]]
 
 # clk2-to-output delay of every output, from each clk2 edge and for each output edge, with the
-# output's slew; the falling edge comes at the constraints' high time
+# output's slew, clearing edges included, which have no latest bound; the falling edge comes at
+# the constraints' high time
 set clock [get_clocks clk2]
 set edge_time(rise) 0.0
 set edge_time(fall) $high
@@ -27,7 +28,7 @@ foreach entry [lsort -dictionary -index 0 $ports] {
     foreach from {rise fall} {
         foreach to {rise fall} {
             foreach limit {max min} {
-                set ends [find_timing_paths -${from}_from $clock -${to}_to $port \
+                set ends [find_timing_paths -${from}_from $clock -${to}_to $port -unconstrained \
                     -path_delay $limit -group_path_count 1 -endpoint_path_count 1]
                 if {[llength $ends] == 0} {
                     continue

@@ -61,8 +61,10 @@ module sequencer (
     // token in step then sits on an even stage below 10, or on stage 10, which is the one
     // leaving. A token out of step reaches stage 11 on the other edges and is dropped, so
     // every fault is gone within one revolution.
-    // load_i crosses to the rising edge in half a period, so it drives the two stage-0 flops
-    // of the I ring alone, and load_q carries the same decision to the Q ring.
+    // load_i is a latch open while clk2 is high. It takes the decision while the falling
+    // edge's flops hold still and keeps it through the next rising edge, so the decision
+    // reaches the rising edge in a whole period. Its input is low while those flops are held
+    // in reset, so it needs no reset of its own. load_q carries the decision to the Q ring.
     logic [11:0] lead_i;
     logic [11:0] trail_i;
     logic        load_next;
@@ -72,9 +74,8 @@ module sequencer (
     assign load_next = primed & ~plus_seen
                        & ~(trail_i[0] | trail_i[2] | trail_i[4] | trail_i[6] | trail_i[8]);
 
-    always_ff @(negedge clk2 or negedge fall_ready[2])
-        if (!fall_ready[2]) load_i <= 1'b0;
-        else                load_i <= load_next;
+    always_latch
+        if (clk2) load_i <= load_next;
 
     always_ff @(negedge clk2 or negedge fall_ready[4])
         if (!fall_ready[4]) load_q <= 1'b0;
