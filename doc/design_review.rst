@@ -227,13 +227,14 @@ exist yet, the row names the part that will bring it, and the item stands on
        falling-edge flops from the rising-edge reset synchroniser, -0.04 ns
        through the load gate into stage 0.
      - A reset synchroniser for each clk2 edge with copied last stages; the
-       load decision a cycle earlier from the trailing copies, straight into
-       stage 0; leading stages that drive only the next stage and their
-       copies.
-     - Pre-route timing at slow: 0.086 ns setup, 0.180 ns recovery
+       load decision a cycle earlier from the trailing copies, into stage 0
+       through a latch open while clk2 is high; leading stages that drive
+       only the next stage and their copies.
+     - Pre-route timing at slow: 0.086 ns setup flop to flop, 0.453 ns
+       through the load latch, 0.180 ns recovery
        (``doc/notes/sequencer_timing.rst``). Routed: ``flow`` rows
-       ``setup_slack_slow`` (-0.031 ns, pending), ``hold_slack_slow``,
-       ``setup_slack_fast``, ``hold_slack_fast``, ``route_violations``.
+       ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``,
+       ``hold_slack_fast``, ``route_violations``.
    * - R25
      - serious
      - clk2 is not symmetric (high for 556 ps at slow_hot, period

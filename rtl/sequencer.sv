@@ -57,8 +57,8 @@ module sequencer (
     // but the next stage. The select gates and the read and reset taps take copies of their
     // own, each set on the same edge as the stage that it stands for.
     // Stage 0 loads only on the edge that opens slot 11 (an I- window), so slot 0 always falls
-    // on I+. The decision is taken at the falling edge before, from the trailing copies: a
-    // token in step then sits on an even stage below 10, or on stage 10, which is the one
+    // on I+. The decision is formed after the falling edge before, from the trailing copies:
+    // a token in step then sits on an even stage below 10, or on stage 10, which is the one
     // leaving. A token out of step reaches stage 11 on the other edges and is dropped, so
     // every fault is gone within one revolution.
     // load_i is a latch open while clk2 is high. It takes the decision while the falling
@@ -97,7 +97,7 @@ module sequencer (
         if (!rise_ready[2]) lead_copy_i <= '0;
         else                lead_copy_i <= {lead_i[10:0], load_i};
 
-    // a reset of their own, or synthesis merges them with stages 1, 5 and 9
+    // a reset of their own, or synthesis merges them with trail_q[0], [4] and [8]
     always_ff @(posedge clk2 or negedge rise_ready[3])
         if (!rise_ready[3]) read_i <= '0;
         else                read_i <= {lead_copy_i[8], lead_copy_i[4], lead_copy_i[0]};

@@ -40,3 +40,28 @@ its 12 ns (residue 0.61%). Fix: the load decision waits for one valid lo_half
 sample behind a one-flop hold-off, not for two, which gives back one cycle.
 The bench then finds all four windows: 0.70% at slow_cold with the routed
 slow delays, against 0.49% on the zero-delay RTL.
+
+Load decision late at the rising edge
+-------------------------------------
+
+lo_half is steady only at the falling edge, so the load decision is formed
+in the falling edge's flops and must reach stage 0 at a rising edge. As a
+flop at the falling edge it had half a period for that, and on the routed
+sequencer at slow the falling edge's flops sit about 0.1 ns later in the
+clock tree than the rising edge's (an inverter each, and the derate), which
+left -0.031 ns. Fix: the decision passes a latch open while clk2 is high,
+which takes it while its inputs hold still and keeps it through the next
+rising edge, a whole period after they changed (0.252 ns of slack through the
+latch at slow).
+
+Clearing edges held to the setting bound
+----------------------------------------
+
+The first constraints held every edge of every phase output to the latest
+bound derived for setting a select, so the I selects' clearing edge, launched
+at the falling edge behind the tree's inverters, missed by 14 to 18 ps. That
+bound has no meaning for clearing: a select may clear late as long as the
+next select on its node is set later still, at the same corner, which the
+flow bench's break-before-make row judges (0.281 ns at worst). The latest
+bound now applies to the setting edges, and the earliest bound to the
+clearing ones.

@@ -5,16 +5,19 @@ Each clk2 edge has its own reset synchroniser: a first stage on rst_n and
 copies of the second stage, each driving the resets of one group of flops, so
 every recovery check is a full clk2 period long. The copies sit in modules of
 their own until mapping is done, because synthesis merges equal registers.
-The load decision is taken at the falling edge before stage 0 loads, from the
-trailing copies, from lo_half of the window that just closed, and from a
-flop that holds it off until that sample is valid. It reaches stage 0 of the
-I ring straight from a flop. A leading stage drives only the next stage, its
-trailing copy and the copy that feeds its select gate. The read and reset
+The load decision is formed after a falling edge from the trailing copies,
+from lo_half of the window that just closed, and from a flop that holds it
+off until that sample is valid. It passes a latch that is open while clk2 is
+high and reaches stage 0 of the I ring at the next rising edge, a whole
+period after its inputs changed. A leading stage drives only the next stage,
+its trailing copy and the copy that feeds its select gate. The read and reset
 taps and the select gates take copies of their own, and the Q ring's
-trailing stages copy the I ring's leading copies a full period later. Each
+trailing stages copy the I ring's leading copies a full period later, so no
+flop path crosses from the falling to the rising edge in half a period. Each
 select is a NAND of its two copies' Q_N outputs (``rtl/nand_selects.py``
 rewrites the or2 that Yosys maps), which is about 0.15 ns sooner at the slow
-corner than the kit's or2.
+corner than the kit's or2. The synthesised sequencer holds 97 flops and one
+latch.
 
 The logic bench passes every reset, token and LO-skew case (0 failures, 0
 unknown outputs). Reset release now takes 4 to 7 clk2 cycles to the first
@@ -78,15 +81,25 @@ clocks, 5% derate:
    * - Check
      - slow_1p08V_125C (ns)
      - fast_1p32V_m40C (ns)
-   * - Setup, worst (a leading stage into its trailing copy)
+   * - Setup, flop to flop (a leading stage into its trailing copy)
      - 0.086
      - 0.330
-   * - Recovery, worst
-     - 0.180
+   * - Setup through the load latch into stage 0
+     - 0.453
      -
-   * - Hold, worst
+   * - Recovery
+     - 0.180
+     - 0.751
+   * - Removal
+     - 0.490
+     - 0.192
+   * - Hold (phase outputs, earliest bound)
      - 0.169
      - 0.008
+
+At slow the decision reaches the latch 179 ps after it opens, and OpenSTA
+reports the latch's own check as met with no slack, as it does for any path
+that borrows. The 0.453 ns is that of the path through the latch.
 
 Routed timing
 -------------
@@ -103,31 +116,30 @@ with its parasitics at each Liberty corner alone with the 5% derate:
      - Hold slack (ns)
      - Break-before-make margin, worst node (ns)
    * - slow
-     - -0.031
-     - 0.130
+     - 0.000
+     - 0.090
      - 0.281 (i0)
    * - typical
-     - 0.195
-     - 0.141
-     - 0.351 (i0)
+     - 0.017
+     - 0.154
+     - 0.355 (i0)
    * - fast
-     - 0.316
-     - 0.077
-     - 0.373 (i1)
+     - 0.205
+     - 0.101
+     - 0.389 (i0)
 
-The detailed route ends with no violation. Three endpoints miss at slow:
-load_i into stage 0 of the I ring and into its select copy (-0.031 and
--0.02 ns) and one I select output (-0.01 ns). The clock tree puts 0.32 to
-0.43 ns between the clk2 pin and the flops at the slow corner, and the
-falling-edge flops sit behind it and an inverter each. The one path that must
-cross from the falling to the rising edge in half a period (the load
-decision, because lo_half is only steady at the falling edge) therefore loses
-about 0.1 ns of the low time to skew, and an output launched at the falling
-edge has 0.41 ns of tree, 0.29 ns of flop and 0.1 ns of NAND against 0.82 ns.
+The detailed route ends with no violation. At slow the load latch borrows,
+so its check shows no slack, and the path through it into stage 0 keeps
+0.252 ns. The least slack elsewhere is that of the I selects' setting edge
+(2.5 ps at phase_i[5]) and the Q selects' (11 ps). The clock tree puts 0.32
+to 0.45 ns between the clk2 pin and the flops at the slow corner, and a
+select launched at a rising edge then has 0.3 ns of flop and 0.1 ns of NAND
+against 0.80 ns.
 
 Attempts, each a flow run. The first six figures are the worst slack of the
 flow's own final report (both Liberty corners, no derate, latest bound
-0.75 ns); the last is the flow bench's at slow with the derate:
+0.75 ns on every output edge); the last two are the flow bench's at slow
+with the derate:
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +161,7 @@ flow's own final report (both Liberty corners, no derate, latest bound
      - -0.06
    * - Bounds from the routed clk2 load, derate in the SDC, Q trailing
        stages from the I copies, load decision copied for the Q ring
-     - -0.031
-
-The fast corner, hold and route rows are met. The slow setup row stays on
-``signoff/pending``. The remaining step is the half-period crossing of the
-load decision: a multicycle path from a decision taken one period earlier,
-enabled by the ring, would remove it.
+     - -0.031 (the load decision into stage 0, and the I selects' clearing)
+   * - Load decision through a latch, buf_8 tree, latest bound on the
+       setting edges only
+     - 0.000 (the latch borrows), 0.0025 at the outputs
