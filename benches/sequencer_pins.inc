@@ -1,7 +1,7 @@
-* input pins of the synthesised sequencer, from the typical Liberty: clk2 reaches 29 flop clocks,
-* an inv_8 and the five inv_1 of the falling reset copies (120 fF), rst_n the resets of the two
-* synchroniser stages and nine copies (60 fF), lo_half one flop input (1.4 fF, below the
-* smallest MIM, so a gate)
+* input pins of the sequencer, typical corner: clk2 reaches the clock tree's root buffer (30 fF;
+* the routed root buf_8 and its wire come to 20 fF), rst_n the resets of the two synchroniser
+* first stages and nine copies (60 fF; 70 to 90 fF routed), lo_half one flop input (1.4 fF,
+* below the smallest MIM, so a gate; about 10 fF with its routed wire)
 
 .subckt sequencer_pins vss clk2 rst_n lo_half
 xload_clk2 clk2 vss cap_cmim w=4.42u l=4.42u
