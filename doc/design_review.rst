@@ -242,9 +242,9 @@ exist yet, the row names the part that will bring it, and the item stands on
        inside its window.
      - The SDC takes clk2's measured waveform with 20 ps of uncertainty, and
        a latest output bound from the window at the switch gate through the
-       phase driver (0.80 ns after a rising edge at slow_hot).
+       phase driver (0.86 ns after a rising edge at slow_hot).
      - ``clock`` at every corner; ``settle`` at slow_cold with the routed
-       slow delays (0.70%).
+       slow delays (0.62%).
    * - R27
      - serious
      - ``temper`` cannot be read in a deck's ``.if``, and per-output routed
@@ -259,4 +259,4 @@ exist yet, the row names the part that will bring it, and the item stands on
      - Break-before-make had no figure at the slow or fast corner.
      - The flow bench computes each node's margin at each Liberty corner
        from the routed delays.
-     - ``flow`` row ``break_before_make`` (0.281 ns worst, node i0 at slow).
+     - ``flow`` row ``break_before_make`` (0.273 ns worst, node i0 at slow).

@@ -28,17 +28,17 @@ set_false_path -from [get_ports rst_n]
 # Latest: a select must reach 90% of its swing through its phase driver before its window
 # opens at the sampling switch's gate (half the supply). At slow_hot an I window opens 1091 ps
 # (I+) and 1106 ps (I-) after the rising clk2 edge that sets its select, a Q window 1113 and
-# 1118 ps after the falling edge, and the driver takes 291 ps from its input to 90%. That
-# leaves 800 ps after a rising edge and 822 ps after a falling one, and more at the other
-# corners (814 ps at slow_cold, 999 ps at fast_cold). Each edge's outputs are captured by the
+# 1118 ps after the falling edge, and the driver takes 225 ps from its input to 90%. That
+# leaves 866 ps after a rising edge and 888 ps after a falling one, rounded down to 860 and
+# 880 ps, and more at the other corners (873 ps at slow_cold, 1028 ps at fast_cold). Each edge's outputs are captured by the
 # opposite edge, so each bound is counted from the edge that launched them.
 # The lags were measured from the edges themselves, short period included, so the bound after
 # a falling edge adds back the clock uncertainty that its check takes off. The bound holds for
 # an output's rising edge, which sets a select, read or reset. How late one may clear depends
 # on how soon the next select on its node is set at the same corner, so the flow bench judges
 # clearing by each node's break-before-make margin instead.
-set latest_rise 0.80
-set latest_fall 0.82
+set latest_rise 0.86
+set latest_fall 0.88
 set earliest 0.1
 set phases [get_ports {phase_i[*] phase_q[*]}]
 set_output_delay -clock clk2 -clock_fall -max -rise [expr {$high - $latest_rise}] $phases
@@ -60,8 +60,8 @@ set_false_path -fall_from [get_clocks clk2] -rise_to $selects_i
 set_false_path -fall_from [get_clocks clk2] -fall_to $selects_q
 set_false_path -rise_from [get_clocks clk2] -rise_to $selects_q
 
-# input stage of a phase driver (1 and 2 um of gate) with its line
-set_load 0.006 $phases
+# input stage of a phase driver (2 and 4 um of gate) with its line
+set_load 0.012 $phases
 
 # the sign-off derate, so that the flow repairs against it too
 set_timing_derate -late 1.05

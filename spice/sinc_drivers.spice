@@ -1,12 +1,13 @@
 * sinc_drivers: one path's 21 phase drivers, select, read and reset lines of sinc_core
 
 .subckt sinc_driver vdd vss in out
-* input stage light enough for a standard-cell output
-xn1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* about 100 fF of switch gates and line: 35 ps edges
-xn2 out mid vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp2 out mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* input stage: a fanout of four from a standard-cell output
+xn1 mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xp1 mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* about 100 fF of switch gates and line. 8/16 um rather than 4/8 um: the select's time to 90%
+* at slow_hot is part of the sequencer's latest-output bound, which had 3 ps of routed slack
+xn2 out mid vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xp2 out mid vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 * phase line across the array
 cw out vss 20f
 .ends sinc_driver

@@ -62,3 +62,15 @@ sign-off run. The power bench at typical, with the synthesised sequencer on
 transistors, gives 7.73 mW (6.50 mW before, as the sequencer now clocks 97
 flops and a latch against 52 flops), no select overlap and no missing or
 extra select pulse (172 s).
+
+Faster phase drivers
+--------------------
+
+With the routed delays above, the I selects' setting edge kept only 2.5 ps of
+routed slack at slow, because the phase driver took 291 ps from its input to
+90% at slow_hot. The drivers were widened to 8/16 um behind a 2/4 um input
+stage (225 ps at slow_hot), the latest output bound moved from 0.80 to
+0.86 ns, and the flow was run again: 0.05 ns at the outputs, 0.273 ns of
+break-before-make at worst. With the new delays the settle bench at
+slow_cold leaves 0.62% (all four windows) and the power bench at typical
+gives 7.77 mW with no select overlap and no missing or extra pulse.

@@ -62,6 +62,7 @@ bound derived for setting a select, so the I selects' clearing edge, launched
 at the falling edge behind the tree's inverters, missed by 14 to 18 ps. That
 bound has no meaning for clearing: a select may clear late as long as the
 next select on its node is set later still, at the same corner, which the
-flow bench's break-before-make row judges (0.281 ns at worst). The latest
+flow bench's break-before-make row judges (0.273 ns at worst with the present
+phase drivers). The latest
 bound now applies to the setting edges, and the earliest bound to the
 clearing ones.

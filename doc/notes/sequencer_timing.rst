@@ -42,27 +42,28 @@ The SDC (``flow/sequencer.sdc``) takes clk2 from the clock bench
      - 556 to 566
      - 1137 and 1168
      - 1091 / 1106 / 1113 / 1118
-     - 291
+     - 225
    * - slow_cold
      - 562 to 570
      - 1140 and 1165
      - 1094 / 1107 / 1110 / 1114
-     - 280
+     - 221
    * - fast_cold
      - 567 to 572
      - 1145 and 1159
      - 1128 / 1135 / 1139 / 1140
-     - 129
+     - 100
    * - fast_hot
      - 562 to 568
      - 1144 and 1160
      - 1125 / 1133 / 1140 / 1141
-     - 147
+     - 112
 
 A window opens where its switch gate crosses half the supply, and its lag is
 counted from the clk2 edge that sets its select. The latest output bound is
 that lag less the phase driver's delay from its input to 90% of its swing:
-0.80 ns after a rising edge and 0.82 ns after a falling one, from slow_hot.
+0.86 ns after a rising edge and 0.88 ns after a falling one, from slow_hot
+(866 and 888 ps, rounded down).
 The waveform takes the shortest high time (556 ps), so rising-to-falling
 paths carry no uncertainty, and the others take 20 ps for the short period
 and the short low time (581 ps). The earliest bound is 0.1 ns. With the
@@ -118,23 +119,24 @@ with its parasitics at each Liberty corner alone with the 5% derate:
    * - slow
      - 0.000
      - 0.090
-     - 0.281 (i0)
+     - 0.273 (i0)
    * - typical
      - 0.017
      - 0.154
-     - 0.355 (i0)
+     - 0.351 (i0)
    * - fast
      - 0.205
      - 0.101
-     - 0.389 (i0)
+     - 0.384 (i0)
 
 The detailed route ends with no violation. At slow the load latch borrows,
 so its check shows no slack, and the path through it into stage 0 keeps
-0.252 ns. The least slack elsewhere is that of the I selects' setting edge
-(2.5 ps at phase_i[5]) and the Q selects' (11 ps). The clock tree puts 0.32
-to 0.45 ns between the clk2 pin and the flops at the slow corner, and a
-select launched at a rising edge then has 0.3 ns of flop and 0.1 ns of NAND
-against 0.80 ns.
+0.25 ns. Elsewhere the least slack at slow is 0.05 ns, at the I and Q
+selects' setting edges (phase_i[5], phase_q[5]) and at a leading stage into
+its trailing copy. At typical the latch again borrows (0.017 ns). The clock
+tree puts 0.32 to 0.45 ns between the clk2 pin and the flops at the slow
+corner, and a select launched at a rising edge then has 0.3 ns of flop and
+0.1 ns of NAND against 0.86 ns.
 
 Attempts, each a flow run. The first six figures are the worst slack of the
 flow's own final report (both Liberty corners, no derate, latest bound
@@ -165,3 +167,7 @@ with the derate:
    * - Load decision through a latch, buf_8 tree, latest bound on the
        setting edges only
      - 0.000 (the latch borrows), 0.0025 at the outputs
+   * - Phase drivers of 8/16 um after a 2/4 um input stage, 225 ps to 90%
+       at slow_hot against 291 ps, so the latest bound moves from 0.80 to
+       0.86 ns (0.82 to 0.88 ns after a falling edge)
+     - 0.000 (the latch borrows), 0.05 at the outputs
