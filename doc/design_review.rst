@@ -6,12 +6,12 @@ concrete cases through the plan by hand: headroom, range, stability and
 start-up at the worst corner, the sequencer's sequences and the run time of
 the longest simulation. Findings R1 to R9 were fixed in the plan before
 design started. Cases C1 to C3 came from a second reading of the plan and
-were fixed in the design, except C2, which waits for the routed sequencer.
+were fixed in the design.
 Findings R10 to R20 came from a review of the revised plan and of the first
 transistor-level channel, and were fixed in the design that followed.
-Each row names the bench or run that covers it. Where that bench does not
-exist yet, the row names the part that will bring it, and the item stands on
-``signoff/pending``.
+Findings R21 to R31 came from a review of the second landing and of the plan
+for the model, the routed sequencer and the redrawn bank. Each row names the
+bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ exist yet, the row names the part that will bring it, and the item stands on
        the I- pair feeds node 1 crossed (cells 1 and 3), every unit is read
        straight, and the history capacitor is rotated with its own switches.
      - ``channel`` at typical (row ``function_typical``); the impulse
-       response run ``make impulse`` prints the eight coefficients referred
+       response run ``make impulse`` prints the seven coefficients referred
        to dec (``doc/impulse_response.rst``).
    * - R2
      - serious
@@ -43,8 +43,8 @@ exist yet, the row names the part that will bring it, and the item stands on
        window, so each node has 576 ps of break-before-make and 1.15 ns to
        turn on.
      - ``power`` prints ``select_overlap`` with the synthesised sequencer on
-       transistors (project row ``select_overlap``); the routed slack rows
-       come with the flow, which is not built yet (pending).
+       transistors (project row ``select_overlap``); the ``flow`` bench's
+       slack rows and its break-before-make row at each Liberty corner.
    * - R3
      - serious
      - An asynchronous reset release or a runt clock leaves two tokens or
@@ -62,8 +62,8 @@ exist yet, the row names the part that will bring it, and the item stands on
        built from gm, Ro and unit capacitances alone reads 4.6 dB high.
      - The parasitic term is budgeted at -5.5 dB, and the model takes the
        parasitic capacitances from block simulations at each corner.
-     - ``model_agreement`` at every corner; the model is not built yet
-       (pending).
+     - ``model_agreement`` at every corner, from the model run in the
+       channel's post script on its own corner's block simulations.
    * - R5
      - serious
      - A 400 ns whole-channel run with 30 ps edges needs 10 to 15 minutes,
@@ -113,8 +113,10 @@ exist yet, the row names the part that will bring it, and the item stands on
        rows could all pass on zero-delay RTL.
      - The channel run at slow_hot and fast_cold with the routed
        sequencer's clk2-to-phase delays of that corner.
-     - Not built yet: needs the routed sequencer (pending). The ``power``
-       run at typical uses the synthesised sequencer on transistors.
+     - ``channel`` at every corner with the routed delays of its Liberty
+       corner (``benches/sequencer_delays.inc``, row
+       ``routed_delays_current``); the ``power`` run at typical uses the
+       synthesised sequencer on transistors.
    * - C3
      - serious
      - The Q path could be dead or inverted while an FFT of I meets every
@@ -169,8 +171,8 @@ exist yet, the row names the part that will bring it, and the item stands on
        first budget.
      - Budget restated at about 61 dB; the model takes RL's charge per
        window.
-     - ``channel`` (row ``alias_rejection``); ``model_agreement`` waits for
-       the model (pending).
+     - ``channel`` (row ``alias_rejection``); ``model_agreement`` at every
+       corner.
    * - R15
      - serious
      - The start-up bench ramped the supply from zero, where the beta
@@ -235,6 +237,34 @@ exist yet, the row names the part that will bring it, and the item stands on
        (``doc/notes/sequencer_timing.rst``). Routed: ``flow`` rows
        ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``,
        ``hold_slack_fast``, ``route_violations``.
+   * - R22
+     - serious
+     - Every group node of the first drawing carried 42 to 92 fF to ground
+       and 36 to 69 fF to other nets whatever its unit count, and the bank
+       read 42.65 dB at fast_cold against 62.4 dB for the schematic bank.
+     - A compact drawing with wiring in proportion to each group's units,
+       grounded shields between lines of different samples, one switch of
+       each kind a group, at most 0.1 mm² (``doc/layout.rst``).
+     - ``bank`` at every corner (row ``bank_alias_rejection``);
+       ``wiring`` prints every group node's capacitance (row
+       ``wiring_rejection``); the area from ``signoff run``'s lvs check.
+   * - R23
+     - minor
+     - The channel's multitone fit on the extraction put up to a quarter of
+       the largest tap on samples newer than the read.
+     - The fit's regressors were nearly dependent and shared one set of taps
+       between the banks; it now fits each read against the groups that it
+       joins and measures the newer weight from the held output's change
+       after the read.
+     - ``taps`` (single-sample drive) in ``signoff/sinc_core.toml``;
+       ``make impulse`` (``doc/impulse_response.rst``).
+   * - R24
+     - minor
+     - Every bench starts the floating sampling network at vcm, and no
+       document gave the time to the first valid sample after power-on.
+     - The datasheet states the wake-up time as an estimate from the vcm
+       divider's time constant and the charge of the first resets.
+     - Datasheet, Wake-up (an estimate, not simulated).
    * - R25
      - serious
      - clk2 is not symmetric (high for 556 ps at slow_hot, period
@@ -245,6 +275,15 @@ exist yet, the row names the part that will bring it, and the item stands on
        phase driver (0.86 ns after a rising edge at slow_hot).
      - ``clock`` at every corner; ``settle`` at slow_cold with the routed
        slow delays (0.62%).
+   * - R26
+     - serious
+     - Under 5 fF of non-proportional wiring a group and 1 fF of coupling
+       between two nodes can still give 35.7 dB with unlucky signs.
+     - ``measure.wiring`` computes the bank's rejection from every extracted
+       capacitance on the group nodes, couplings included, and the drawing
+       aims at 52 dB by it.
+     - ``wiring`` at every corner (row ``wiring_rejection``, at least
+       52 dB).
    * - R27
      - serious
      - ``temper`` cannot be read in a deck's ``.if``, and per-output routed
@@ -254,6 +293,33 @@ exist yet, the row names the part that will bring it, and the item stands on
        written by the flow bench).
      - Channel CPU time at slow_hot and fast_cold against the last
        sign-off run; ``flow`` row ``routed_delays_current``.
+   * - R28
+     - serious
+     - The model, its fault, the post-script block simulations and the flow
+       could take CI past 180 CPU-minutes, beyond 120 minutes on a 2-core
+       machine.
+     - The flow runs beside the benches that do not need it, the model's
+       fault is aimed at the model bench, and the post's block simulations
+       take seconds.
+     - CPU-minutes and wall time of ``.ci/run`` in each landing's record
+       (``doc/runtime.rst``).
+   * - R29
+     - serious
+     - A Monte Carlo of per-group taps alone would miss the coupling and
+       wiring that set the drawn bank's notch, and gain agreement would not
+       see misplaced weight.
+     - The model takes every extracted capacitor on the group, sampling and
+       output nodes, couplings included, and conserves charge on floating
+       nodes; the bank's post script runs it in bank mode.
+     - ``bank`` at every corner (project row ``bank_model_agreement``,
+       within 2 dB).
+   * - R30
+     - minor
+     - The switches add about 13 fF a unit to each group node, which no
+       netlist capacitor holds, and the model would read 0.5 dB high.
+     - Each group's switch capacitance comes from an AC probe of the
+       extracted bank with its switches off (``measure/blocks.py``).
+     - ``model_agreement`` at every corner.
    * - R31
      - minor
      - Break-before-make had no figure at the slow or fast corner.
