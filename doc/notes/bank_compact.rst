@@ -58,3 +58,110 @@ Smaller slips found by the checks
   port. A Metal4 strip past the buses' right end ties both sheets.
 - Two ``signoff sim`` runs of one bench at once share an output folder and
   the second stops; corners run side by side need ``--out``.
+
+A bus a group, with ballast
+---------------------------
+
+Cause. The compact drawing keeps the taps by giving every unit its own bus and
+drops, each 0.21 um from grounded lines, so its wiring to ground is 1.86 times
+the units' capacitance and every cell is about 2.9 times the 0.4 pF that the
+sampler was sized for.
+
+Fix tried. A third drawing (commit ceee3ed, reverted by the next one) puts the
+192 halves in one array of 12 columns by 16 rows, 8 rows above and 8 below
+the centre line, ringed by dummies, with the switch lanes left of it and a
+ballast field right of it. A group's halves form one cluster of rows in one
+column above the line and its point mirror below, and the p and n sides of a
+group stand in neighbouring columns. Each lane's node strip runs on as the
+group's one Metal2 bus under the array, and each cluster has one Metal4 stub
+down its column to the bus. The stubs take six slots a column between
+grounded Metal4 lines, the buses have grounded Metal2 lines halfway between
+them, and Metal3 lies only under the stubs, where a full sheet had nearly
+doubled every bus. The lanes run reset, read and integrate from the array, so
+that the node strip stops at the integrate device, and a lane's fixed wiring
+fell from 13 to 8 fF.
+
+With one bus a group the wiring no longer follows the unit count by itself.
+Fitted over the 42 groups of the extraction, a group carries 12.4 fF, plus
+7.9 fF a unit, 0.097 fF for every um of bus and 0.32 fF for every um of stub,
+within 1 fF. The one-unit groups sit next to the centre line in the middle
+columns and take the lanes nearest the line, where the worst of them carries
+35.6 fF. Every other group's bus runs on past its last column, under the
+array and then between grounded lines 0.21 um off in the ballast field, until
+the group carries 35.6 fF a unit. The lengths were set from the extraction, to
+0.01 fF. The drawing is DRC clean, matches the schematic and holds 126
+transistors. Its figures, on the extraction (``signoff sim
+signoff/sinc_core.toml BENCH --corner NAME``, the channel with ``signoff sim
+signoff/rio_sinc.toml channel --corner NAME --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Third drawing
+     - Compact drawing
+   * - wiring to ground over the units' capacitance, typical
+     - 0.356
+     - 1.86
+   * - area (um²)
+     - 69,042
+     - 75,698
+   * - wiring_rejection, typical, slow, fast (dB)
+     - 55.00, 55.35, 54.58
+     - 55.28, 55.72, 54.80
+   * - bank_alias_rejection, typical, slow_cold, slow_hot, fast_cold, fast_hot (dB)
+     - 56.28, 54.14, 55.97, 54.78, 56.96
+     - 60.03, 54.88, 54.02, 57.38, 58.12
+   * - bank_model_agreement, same corners (dB)
+     - 0.42, 3.73, 1.97, 0.80, 1.37
+     - slow_cold 0.84, slow_hot 1.75, others not run
+   * - taps c0 to c7 at typical
+     - 1.005, 1.997, 3.003, 4.002, 2.999, 1.998, 0.997, -0.001
+     - 1.023, 2.009, 2.985, 3.967, 2.973, 2.009, 1.027, 0.007
+   * - unit_centroid (um)
+     - 2.1e-14
+     - 4.0e-14
+   * - channel gain_db, typical and slow_hot
+     - 21.16, 19.42
+     - 17.93, 16.58
+   * - channel rejection_db, typical and slow_hot
+     - 71.10, 90.02
+     - 67.07, not run
+
+The channel run at typical took 168.2 s of analysis and 21,063 time points.
+The drawing's own planted fault drew the lower halves of columns 0 and 11
+unmirrored; LVS passed with it and unit_centroid read 50.05 um.
+
+Why it was not kept. bank_model_agreement misses at slow_cold, where the
+bench reads 54.14 dB and the model 57.87 dB. In a copy of the slow_cold run
+whose extracted bank had every group node's wiring and coupling replaced by
+0.356 times its units' capacitance to vss, rerun by hand, the bench read
+55.5 dB and the model 63.1 dB, and at typical 57.9 against 62.1 dB. With 1.86
+times the units the bench read 57.9 dB and the model 67.9 dB. The switches
+therefore hold the bank near 55.5 dB at slow_cold for cells of this size, and
+the model, which leaves out their resistance and charge injection, does not
+see that limit. The row holds only while a drawing's wiring leaks about as
+much as its switches. Raising the wiring a unit of this drawing by 0.15, 0.3
+and 0.6 times the units, in the same copy, took the model to 58.6, 59.6 and
+61.3 dB and left the bench at 53.0 to 53.8 dB, so no ballast setting meets the
+row either. Terminal lines 2.2 um apart cut the sampling lines from about 100
+to 52 fF to ground, but the bench then read 53.41 dB at slow_cold and
+54.87 dB at typical and the agreement missed at slow_hot too (2.40 dB), so the
+recorded drawing keeps them 0.82 um apart.
+
+Smaller slips found by the checks on the third drawing:
+
+- A stub whose pad stood beside its bus was under the Metal4 minimum area
+  (M4.d). Stubs are at least 0.8 um long.
+- A pad's tab that met its plate with 0.1 um of overlap and stuck out past
+  its side left corners 0.8 um apart, which KLayout reads as TopMetal1 width
+  (TM1.a, 168 places). The tabs reach 1.7 um into the plate.
+- Via3s tying the Metal3 strips to the grounded lines on both sides of a stub
+  met those of the next slot (V3.b). Each strip is tied on its left side.
+- A Metal3 strip under a short stub got no via and floated. signoff tied it
+  down with a resistor, which ``measure.wiring`` refused. Each strip is tied
+  1 um past both ends of its stub.
+- Without a band, the pads of the first rows above and below the line share
+  the central row gap. The plates stop 2.375 um short of every row gap, so
+  that a pad keeps the TopMetal1 spacing from the plate across the gap, and
+  the two pads of a column in the central gap take the outer slots.
