@@ -82,9 +82,9 @@ that the node strip stops at the integrate device, and a lane's fixed wiring
 fell from 13 to 8 fF.
 
 With one bus a group the wiring no longer follows the unit count by itself.
-Fitted over the 42 groups of the extraction, a group carries 12.4 fF, plus
-7.9 fF a unit, 0.097 fF for every um of bus and 0.32 fF for every um of stub,
-within 1 fF. The one-unit groups sit next to the centre line in the middle
+Fitted over the 42 groups of the extraction before ballast, a group carries
+12.4 fF, plus 7.9 fF a unit, 0.097 fF for every um of bus and 0.32 fF for
+every um of stub, within 1.5 fF for 41 groups and 5.7 fF for the last. The one-unit groups sit next to the centre line in the middle
 columns and take the lanes nearest the line, where the worst of them carries
 35.6 fF. Every other group's bus runs on past its last column, under the
 array and then between grounded lines 0.21 um off in the ballast field, until
@@ -142,9 +142,9 @@ therefore hold the bank near 55.5 dB at slow_cold for cells of this size, and
 the model, which leaves out their resistance and charge injection, does not
 see that limit. The row holds only while a drawing's wiring leaks about as
 much as its switches. Raising the wiring a unit of this drawing by 0.15, 0.3
-and 0.6 times the units, in the same copy, took the model to 58.6, 59.6 and
-61.3 dB and left the bench at 53.0 to 53.8 dB, so no ballast setting meets the
-row either. Terminal lines 2.2 um apart cut the sampling lines from about 100
+and 0.6 times the units, in a copy of its own slow_cold run, took the model to
+58.9, 59.9 and 61.7 dB and left the bench at 54.3 to 54.6 dB, so no ballast
+setting meets the row either. Terminal lines 2.2 um apart cut the sampling lines from about 100
 to 52 fF to ground, but the bench then read 53.41 dB at slow_cold and
 54.87 dB at typical and the agreement missed at slow_hot too (2.40 dB), so the
 recorded drawing keeps them 0.82 um apart.
