@@ -84,15 +84,16 @@ fell from 13 to 8 fF.
 With one bus a group the wiring no longer follows the unit count by itself.
 Fitted over the 42 groups of the extraction before ballast, a group carries
 12.4 fF, plus 7.9 fF a unit, 0.097 fF for every um of bus and 0.32 fF for
-every um of stub, within 1.5 fF for 41 groups and 5.7 fF for the last. The one-unit groups sit next to the centre line in the middle
-columns and take the lanes nearest the line, where the worst of them carries
-35.6 fF. Every other group's bus runs on past its last column, under the
-array and then between grounded lines 0.21 um off in the ballast field, until
-the group carries 35.6 fF a unit. The lengths were set from the extraction, to
-0.01 fF. The drawing is DRC clean, matches the schematic and holds 126
-transistors. Its figures, on the extraction (``signoff sim
-signoff/sinc_core.toml BENCH --corner NAME``, the channel with ``signoff sim
-signoff/rio_sinc.toml channel --corner NAME --samples 0``):
+every um of stub, within 1.5 fF for 41 groups and 5.7 fF for the last. The
+one-unit groups sit next to the centre line in the middle columns and take the
+lanes nearest the line, where the worst of them carries 35.6 fF. Every other
+group's bus runs on past its last column, under the array and then between
+grounded lines 0.21 um off in the ballast field, until the group carries 35.6
+fF a unit. The lengths were set from the extraction, to 0.01 fF. The drawing
+is DRC clean, matches the schematic and holds 126 transistors. Its figures, on
+the extraction (``signoff sim signoff/sinc_core.toml BENCH --corner NAME``,
+the channel with ``signoff sim signoff/rio_sinc.toml channel --corner NAME
+--samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -130,24 +131,24 @@ signoff/rio_sinc.toml channel --corner NAME --samples 0``):
 
 The channel run at typical took 168.2 s of analysis and 21,063 time points.
 The drawing's own planted fault drew the lower halves of columns 0 and 11
-unmirrored; LVS passed with it and unit_centroid read 50.05 um.
+unmirrored. LVS passed with it, and unit_centroid read 50.05 um.
 
-Why it was not kept. bank_model_agreement misses at slow_cold, where the
-bench reads 54.14 dB and the model 57.87 dB. In a copy of the slow_cold run
-whose extracted bank had every group node's wiring and coupling replaced by
-0.356 times its units' capacitance to vss, rerun by hand, the bench read
-55.5 dB and the model 63.1 dB, and at typical 57.9 against 62.1 dB. With 1.86
-times the units the bench read 57.9 dB and the model 67.9 dB. The switches
-therefore hold the bank near 55.5 dB at slow_cold for cells of this size, and
-the model, which leaves out their resistance and charge injection, does not
-see that limit. The row holds only while a drawing's wiring leaks about as
-much as its switches. Raising the wiring a unit of this drawing by 0.15, 0.3
-and 0.6 times the units, in a copy of its own slow_cold run, took the model to
-58.9, 59.9 and 61.7 dB and left the bench at 54.3 to 54.6 dB, so no ballast
-setting meets the row either. Terminal lines 2.2 um apart cut the sampling lines from about 100
-to 52 fF to ground, but the bench then read 53.41 dB at slow_cold and
-54.87 dB at typical and the agreement missed at slow_hot too (2.40 dB), so the
-recorded drawing keeps them 0.82 um apart.
+Why it was not kept. bank_model_agreement misses at slow_cold, where the bench
+reads 54.14 dB and the model 57.87 dB. In a copy of the slow_cold run whose
+extracted bank had every group node's wiring and coupling replaced by 0.356
+times its units' capacitance to vss, rerun by hand, the bench read 55.5 dB and
+the model 63.1 dB, and at typical 57.9 against 62.1 dB. With 1.86 times the
+units the bench read 57.9 dB and the model 67.9 dB. The switches and their
+timing therefore hold the bank near 55.5 dB at slow_cold for cells of this
+size, and the model, which leaves out their resistance, charge injection and
+delay, does not see that limit. The row holds only while a drawing's wiring
+leaks about as much as its switches. Raising the wiring a unit of this drawing
+by 0.15, 0.3 and 0.6 times the units, in a copy of its own slow_cold run, took
+the model to 58.9, 59.9 and 61.7 dB and left the bench at 54.3 to 54.6 dB, so
+no ballast setting meets the row either. Terminal lines 2.2 um apart cut the
+sampling lines from about 100 to 52 fF to ground, but the bench then read
+53.41 dB at slow_cold and 54.87 dB at typical and the agreement missed at
+slow_hot too (2.40 dB), so the recorded drawing keeps them 0.82 um apart.
 
 Smaller slips found by the checks on the third drawing:
 
