@@ -89,11 +89,13 @@ scharge_3an xdut.xsinci.xbank0_xc3_an charge_n charge 0 charge_switch
 .option xtrtol=7
 
 .control
+* the reset release takes up to seven clk2 cycles, and stage 0 then waits for an I+ slot, so bank 0's
+* fourth window can end near 13 ns
 save v(xdut.xsamp.g_ip) v(xdut.xsamp.g_in) v(xdut.xsamp.hip) v(xdut.xsamp.hin)
 save v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
 save v(xdut.xsinci.xbank0_xc0_ap) v(xdut.xsinci.xbank0_xc0_an) v(xdut.xsinci.xbank0_xc1_ap) v(xdut.xsinci.xbank0_xc1_an)
 save v(xdut.xsinci.xbank0_xc2_ap) v(xdut.xsinci.xbank0_xc2_an) v(xdut.xsinci.xbank0_xc3_ap) v(xdut.xsinci.xbank0_xc3_an)
-tran 5p 12n 0 5p
+tran 5p 16n 0 5p
 rusage all
 let lo_pos = v(xdut.xsamp.g_ip)
 let lo_neg = v(xdut.xsamp.g_in)

@@ -8,7 +8,7 @@ takes its parameters from block simulations at the corner on the extracted sinc_
 tone's output in its own bin against the 437.31 MHz in-channel tone. The plot is
 ``doc/model_sweep.png``.
 
-The worst decimation alias that lands in bin 1 or 2 is 52.1 dB below the in-channel
+The worst decimation alias that lands in bin 1 or 2 is 70.6 dB below the in-channel
 tone, at 223.74 MHz. The odd harmonics of Fc are mixed down like Fc itself, so only the input match
 and the integration window reject them.
 
@@ -23,53 +23,53 @@ and the integration window reject them.
    * - 3.39
      - 1
      - alias
-     - 84.2
-     - 87.1
+     - 112.8
+     - 127.1
    * - 6.78
      - 2
      - alias
-     - 78.7
-     - 81.7
+     - 127.9
+     - 107.2
    * - 220.35
      - 1
      - alias
-     - 53.4
-     - 54.0
+     - 72.2
+     - 71.5
    * - 223.74
      - 2
      - alias
-     - 52.1
-     - 52.6
+     - 70.8
+     - 70.6
    * - 654.27
      - 1
      - alias
-     - 66.6
-     - 65.3
+     - 79.8
+     - 80.6
    * - 657.66
      - 2
      - alias
-     - 70.0
-     - 68.3
+     - 80.8
+     - 81.6
    * - 871.23
      - 1
      - alias
-     - 77.3
-     - 74.2
+     - 116.9
+     - 102.9
    * - 874.62
      - 2
      - alias
-     - 78.1
-     - 74.9
+     - 103.4
+     - 124.3
    * - 1088.19
      - 1
      - alias
-     - 78.1
-     - 77.4
+     - 94.7
+     - 95.3
    * - 1091.58
      - 2
      - alias
-     - 76.9
-     - 76.4
+     - 93.7
+     - 93.9
    * - 1305.15
      - 1
      - harmonic
@@ -78,30 +78,30 @@ and the integration window reject them.
    * - 1522.11
      - 1
      - alias
-     - 96.0
-     - 97.2
+     - 111.8
+     - 111.0
    * - 1525.50
      - 2
      - alias
-     - 99.8
-     - 101.8
+     - 113.1
+     - 112.2
    * - 1739.07
      - 1
      - alias
-     - 121.6
-     - 118.1
+     - 161.4
+     - 174.9
    * - 1742.46
      - 2
      - alias
-     - 120.8
-     - 117.8
+     - 176.1
+     - 155.9
    * - 1956.03
      - 1
      - alias
-     - 97.9
-     - 98.4
+     - 116.9
+     - 116.2
    * - 1959.42
      - 2
      - alias
-     - 96.7
-     - 97.1
+     - 115.4
+     - 115.2
