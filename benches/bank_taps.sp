@@ -33,14 +33,15 @@ xdrv vdd 0
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10
 + ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 sinc_drivers
 
-* with the reset above, ring slot 0 falls in clk2 period 8, counting from 0; hop h holds bank h mod 3.
-* Each sample is held from its window's opening until 288 ps after the window closes, so its
-* select is off before the node returns to zero and the next select on the node never sees it;
-* held longer, the 300 ohm source leaves about 6% of it on that next cell. Every other window is zero,
+* with the reset above, ring slot 0 falls in clk2 period 10, counting from 0; hop h holds bank h mod 3.
+* Each sample is held from its window's opening until 300 ps after its select's routed clearing
+* delay past the window's close, so its select is off before the node returns to zero, and the
+* next select on the node, set a slot after the close, never sees it. Every other window is zero,
 * and n1 is driven straight, so the taps are referred to the node.
+.param hold_time={tlo/4 + seq_i_select_fall_delay + 300p}
 .func edge(t) {min(1, max(0, t/30p))}
-.func held(t, start) {edge(t-start) - edge(t-start-0.375*tlo)}
-.func opening(hop, cell) {(8 + 4*hop + cell)*tlo/2}
+.func held(t, start) {edge(t-start) - edge(t-start-hold_time)}
+.func opening(hop, cell) {(10 + 4*hop + cell)*tlo/2}
 .func drive0(t) {held(t, opening(4, 0)) + held(t, opening(9, 0)) + held(t, opening(14, 0))
 + + held(t, opening(34, 2)) + held(t, opening(39, 2)) + held(t, opening(44, 2))}
 .func drive1(t) {held(t, opening(19, 1)) + held(t, opening(24, 1)) + held(t, opening(29, 1))
@@ -65,7 +66,7 @@ xdut 0 vcm n0p n0n n1p n1n outp outn
 * to the output of hop 63, taken 150 ps before the end of its slot 3; the drive is saved
 * at the sources, since each fresh cell pulls the sampling node down for a while
 save v(outp) v(outn) v(s0p) v(s0n) v(s1p) v(s1n) v(ph0)
-tran 50p 304.2n
+tran 50p 306.5n
 set wr_singlescale
 set wr_vecnames
 let out = v(outp) - v(outn)

@@ -15,8 +15,8 @@ FC = 433.92e6
 SLOT = 1 / (2 * FC)
 
 # with its reset released at 5.3 ns, the RTL sequencer puts ring slot 0 (bank 0, cell 0) in clk2
-# period 8, counting from 0
-RING_START = 8
+# period 10, counting from 0
+RING_START = 10
 
 # output taken 150 ps before the clk2 edge that ends slot 3, as the bank bench does
 SAMPLE_LEAD = 150e-12
@@ -26,10 +26,11 @@ SPACING = 5
 BANKS = 3
 CELLS = 4
 
-# differential step of each sample at the sampling node, the deck's amp parameter, held for
-# three quarters of a slot from its window's opening
+# differential step of each sample at the sampling node, the deck's amp parameter; the deck holds
+# it past its select's routed clearing, which depends on the corner, so the hold is read from the
+# drive and must be the same for every sample and between half a slot and two slots
 DEFAULT_AMPLITUDE = 0.1
-HELD = 0.75
+HELD_RANGE = (0.5, 2.0)
 
 # edges must land within this of the schedule
 EDGE_TOLERANCE = 100e-12
@@ -100,16 +101,28 @@ def taps_from_outputs(outputs, schedule=SCHEDULE):
 
 
 def check_drive(time, inputs, amplitude, path):
-    """The drive's steps must be the schedule's, on the right node, with the right sign."""
+    """The drive's steps must be the schedule's, on the right node, with the right sign, each held
+    equally long. Returns the hold in slots."""
+    holds = []
     for node in (0, 1):
         expected = np.array(sorted(window_start(hop, cell) for hop, cell in SCHEDULE if node_of(cell) == node))
         if np.min(inputs[node]) < -amplitude / 2:
             raise DataError(f"{path}: in{node} steps negative")
-        for edges, times in ((crossings(time, inputs[node], amplitude / 2, True), expected),
-                             (crossings(time, inputs[node], amplitude / 2, False), expected + HELD * SLOT)):
-            if len(edges) != len(times) or np.max(np.abs(edges - times)) > EDGE_TOLERANCE:
-                raise DataError(f"{path}: in{node} steps at {np.round(edges * 1e9, 3)} ns, "
-                                f"the schedule at {np.round(times * 1e9, 3)} ns")
+        rises = crossings(time, inputs[node], amplitude / 2, True)
+        falls = crossings(time, inputs[node], amplitude / 2, False)
+        if len(rises) != len(expected) or np.max(np.abs(rises - expected)) > EDGE_TOLERANCE:
+            raise DataError(f"{path}: in{node} steps at {np.round(rises * 1e9, 3)} ns, "
+                            f"the schedule at {np.round(expected * 1e9, 3)} ns")
+        if len(falls) != len(rises):
+            raise DataError(f"{path}: in{node} has {len(rises)} rising and {len(falls)} falling steps")
+        holds.append(falls - rises)
+    holds = np.concatenate(holds)
+    held = float(np.median(holds))
+    if np.max(np.abs(holds - held)) > EDGE_TOLERANCE:
+        raise DataError(f"{path}: samples held for {np.round(holds * 1e9, 3)} ns, not all alike")
+    if not HELD_RANGE[0] * SLOT < held < HELD_RANGE[1] * SLOT:
+        raise DataError(f"{path}: samples held for {held * 1e9:.3f} ns, outside {HELD_RANGE} slots")
+    return held / SLOT
 
 
 def check_ring(time, select, level, path):

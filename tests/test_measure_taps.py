@@ -74,7 +74,8 @@ def test_short_record_fails():
         taps.taps_from_outputs(outputs()[:-1])
 
 
-def waveforms(level=0.6, amplitude=taps.DEFAULT_AMPLITUDE, ring=taps.RING_START, node_swap=False, **kwargs):
+def waveforms(level=0.6, amplitude=taps.DEFAULT_AMPLITUDE, ring=taps.RING_START, node_swap=False, hold_slots=1.2,
+              uneven=False, **kwargs):
     step = 20e-12
     time = np.arange(0, taps.output_time(taps.LAST_HOP) + 0.2e-9, step)
     held = outputs(**kwargs)
@@ -83,10 +84,11 @@ def waveforms(level=0.6, amplitude=taps.DEFAULT_AMPLITUDE, ring=taps.RING_START,
         # a read in slot 0 of the hop sets the output of that hop
         out[time >= (taps.RING_START + 4 * hop) * taps.SLOT + 0.3e-9] = value
     drive = [np.zeros_like(time), np.zeros_like(time)]
-    for hop, cell in taps.SCHEDULE:
+    for index, (hop, cell) in enumerate(taps.SCHEDULE):
         start = taps.window_start(hop, cell)
         node = taps.node_of(cell) ^ node_swap
-        drive[node][(time >= start) & (time < start + taps.HELD * taps.SLOT)] = amplitude
+        length = (hold_slots + 0.3 * (uneven and index == 5)) * taps.SLOT
+        drive[node][(time >= start) & (time < start + length)] = amplitude
     select = np.zeros_like(time)
     for first in range(ring - 1, 200, 12):
         select[(time >= first * taps.SLOT + 0.1e-9) & (time < (first + 1.5) * taps.SLOT + 0.1e-9)] = 2 * level
@@ -109,7 +111,8 @@ def test_command_line(tmp_path):
     assert float(figures["hold"]) == pytest.approx(1 / 3, abs=1e-6)
 
 
-@pytest.mark.parametrize("change", [{"ring": taps.RING_START + 2}, {"node_swap": True}, {"amplitude": 0.03}])
+@pytest.mark.parametrize("change", [{"ring": taps.RING_START + 2}, {"node_swap": True}, {"amplitude": 0.03},
+                                    {"uneven": True}, {"hold_slots": 0.4}, {"hold_slots": 2.2}])
 def test_drive_or_ring_out_of_step_fails(tmp_path, change):
     time, vectors = waveforms(**change)
     path = tmp_path / "bank_taps.txt"
@@ -117,6 +120,13 @@ def test_drive_or_ring_out_of_step_fails(tmp_path, change):
     result = run_taps(path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_hold_read_from_the_drive():
+    for hold_slots in (0.75, 1.4):
+        time, vectors = waveforms(hold_slots=hold_slots)
+        found = taps.check_drive(time, [vectors["in0"], vectors["in1"]], taps.DEFAULT_AMPLITUDE, "table")
+        assert found == pytest.approx(hold_slots, abs=0.03)
 
 
 def test_record_ending_early_fails(tmp_path):
