@@ -13,8 +13,9 @@ reaches the held output from the four samples that the integrating bank takes
 after the read is fitted on the output's change from the end of the read to
 the next sampling instant.
 
-Result of ``make impulse`` on the extracted bank (``signoff sim
-signoff/rio_sinc.toml impulse --corner typical``, 160 s of CPU for 300 ns):
+Result of ``make impulse`` on the extracted bank, with the routed sequencer's
+delays (``signoff sim signoff/rio_sinc.toml impulse --corner typical``, 147 s
+of analysis for 300 ns):
 
 .. list-table::
    :header-rows: 1
@@ -36,19 +37,21 @@ signoff/rio_sinc.toml impulse --corner typical``, 160 s of CPU for 300 ns):
      - -2
      - +1
    * - Fitted
-     - +1.03
-     - -2.02
-     - +2.97
-     - -3.97
+     - +0.99
+     - -2.03
      - +2.98
+     - -4.01
+     - +2.99
      - -2.01
-     - +1.03
+     - +0.99
 
 The coefficients are the mean over the three banks, scaled to 16 units in
 all. c7, whose group holds no unit, has no group to fit. The banks differ by
-at most 0.053 units on any tap, the largest weight of a sample taken after the
-read is 0.020 units, the output hold factor is 0.213 and the fit leaves 0.075%
-of the output unexplained. The odd taps are negative, so the I- pair feeds its
+at most 0.030 units on any tap, the largest weight of a sample taken after the
+read is 0.025 units, the output hold factor is 0.347 and the fit leaves 0.050%
+of the output unexplained. The output is sampled from 43.64 ns on, 150 ps
+before an I+ window opens and at the end of a slot 3, after the routed
+sequencer's reset release. The odd taps are negative, so the I- pair feeds its
 node crossed and every unit is read straight, as design review finding R1
 requires.
 
