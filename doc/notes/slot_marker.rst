@@ -28,7 +28,7 @@ bench gives 81 failures, every case of the three sets in which lo_qp rises
 Skew runs
 ---------
 
-``make skew`` runs the settle bench (schematic, 12 ns) at every corner with
+``make skew`` runs the settle bench (16 ns) at every corner with
 lo_qp 100 ps early and 100 ps late. Bank 0 of the I path must see each of its
 four cells take one integration window inside its select, as with exact
 phases, which holds only if the ring loaded in an I+ slot.
@@ -43,47 +43,46 @@ phases, which holds only if the ring loaded in an I+ slot.
    * - typical
      - 100 ps early
      - 4
-     - 7.74
+     - 2.89
    * - typical
      - 100 ps late
      - 4
-     - 0.97
+     - 0.43
    * - slow_cold
      - 100 ps early
      - 4
-     - 4.54
+     - 2.05
    * - slow_cold
      - 100 ps late
      - 4
-     - 1.08
+     - 0.15
    * - slow_hot
      - 100 ps early
      - 4
-     - 4.52
+     - 1.68
    * - slow_hot
      - 100 ps late
      - 4
-     - 0.56
+     - 0.08
    * - fast_cold
      - 100 ps early
      - 4
-     - 7.18
+     - 2.82
    * - fast_cold
      - 100 ps late
      - 4
-     - 0.51
+     - 0.46
    * - fast_hot
      - 100 ps early
      - 4
-     - 5.37
+     - 2.96
    * - fast_hot
      - 100 ps late
      - 4
-     - 0.17
+     - 0.20
 
-The ring loaded in step at every corner and skew (schematic runs of ``make
-skew``, made before the balancing gates on the Q drivers were added, which do
-not touch the marker). The residue is the skew's own effect on charge sharing. With lo_qp
+The ring loaded in step at every corner and skew (``make skew`` with the
+extracted bank, the routed sequencer's delays and the 8/16 um phase drivers). The residue is the skew's own effect on charge sharing. With lo_qp
 early, the Q+ pair opens before the I+ window closes, and with lo_qp late it
 is still on as I- opens, so both pairs share dec for 100 ps. The settling row
 holds for the bench's exact quadrature phases and is not claimed under skew.
