@@ -20,56 +20,43 @@ Floorplan
 ---------
 
 The 96 units of 100 fF (3 banks, 4 cells, 4 units, 2 sides) are drawn as 192
-halves of 5.72 um square (50 fF) in two blocks of 14 columns by 7 rows, at
-9.1 um by 8.4 um, one above and one below a band of buses. Each block is
-ringed by dummy halves, whose top plates are tied to the Metal5 under them.
-The switches stand in lanes left of the band, and the output hold capacitors
-below the lanes.
+halves of 5.72 um square (50 fF) in one array of 12 columns by 16 rows, at
+9.1 um by 8.4 um, eight rows above and eight below the centre line, ringed by
+dummy halves whose top plates are tied to the Metal5 under them. The switches
+stand in lanes left of the array, one lane a group, and the output hold
+capacitors below the lanes.
 
-The two halves of a unit sit at the same distance r from the band, one in
-column c of the upper block and one in column 13 - c of the lower block, so
-they are point-symmetric about the array centre and every coefficient group,
-bank and side has its centroid there.
+A group's halves form one cluster of consecutive rows in one column above the
+centre line, and its mirror image below it in column 11 - c, so the two halves
+of every unit are point-symmetric about the array centre and every
+coefficient group, bank and side has its centroid there. The p and n sides of
+a group sit in neighbouring columns, so that the plates a half faces across a
+column gap are mostly its own group's. The one-unit groups sit next to the
+centre line in the middle columns and the larger groups further out.
 
-Each unit has its own bus, a Metal4 line across the whole band. A half's top
-plate drops through TopVia1 onto an island in the Metal5 sheet, runs down its
-column on Metal4 under the other halves to the band edge, and crosses the band
-on Metal2 under a Metal3 sheet to its unit's bus. The two drops of a unit add
-up to (2r + 3) rows plus the band's height whatever the bus's place in the
-band, and every group's units average r = 3, so a group's buses and drops
-grow with its unit count. Every drop and bus runs between grounded lines of
-its own layer, 0.21 um off, and the Metal3 sheet keeps the Metal2 drops from
-the Metal4 buses where they cross. A column carries eight drop slots. The
-buses of a column pair alternate between units whose upper half is in the
-left and in the right column, so that an upper drop and a lower drop can share
-a slot in the band.
+Each cluster has one Metal4 stub down its column, through its halves' pads,
+to its group's bus, a Metal2 line under the array that continues the node
+strip of the group's lane. Stubs run in six slots a column between grounded
+Metal4 lines, buses have grounded Metal2 lines halfway between them, and a
+Metal3 strip under every stub shields it where it crosses the buses of other
+groups. Metal3 lies only under the stubs inside the array, since a full sheet
+there nearly doubled every bus.
 
-Units are assigned to column pairs and rows by the table at the head of the
-script:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Column pairs
-     - Groups
-   * - (0, 13) to (2, 11)
-     - the one-unit groups of two bank-sides (A0, B2) and the three-unit
-       groups (A2, B0) of two bank-sides each
-   * - (3, 10) to (5, 8)
-     - the one-unit groups of two bank-sides and the two- and four-unit
-       groups (A1, A3) of two bank-sides each
-   * - (6, 7)
-     - the two-unit groups B1 of all six bank-sides, and two dummies at r = 3
+One bus a group is not in proportion to the group's units by itself, so every
+bus runs on past its farther stub, first under the array and then between
+grounded lines in a ballast field right of the ring, until its group carries
+the same wiring a unit as the worst one-unit group. The lengths are set from
+the extraction of this drawing, to 0.01 fF.
 
 Switch lanes
 ------------
 
-A group's buses end on a Metal4 connector left of the band, which drops to a
-Metal2 node strip along the group's lane. The strip joins the drains of the
-group's three switches, one finger each along the lane, so the extraction
-holds one device per schematic switch (126 a path). The devices of a kind are
-right-aligned, so that the vertical Metal4 lines cross every device of their
-row in its last 8, 4 or 2 um:
+A group's lane holds its reset, read and integrate switches in that order from
+the array, one finger each along the lane, so the extraction holds one device
+per schematic switch (126 a path), and the node strip need only reach the
+integrate device. The devices of a kind are right-aligned, so that the
+vertical Metal4 lines cross every device of their row in its last 2, 4 or
+8 um:
 
 .. list-table::
    :header-rows: 1
@@ -91,18 +78,16 @@ row in its last 8, 4 or 2 um:
      - ph18 to ph20
      - vcm
 
-Terminal lines have a grounded line on each side, and the Metal3 sheet lies
+Terminal lines have a grounded line on each side, and a Metal3 sheet lies
 between the lines and the lanes. The source and drain contacts stand 0.45 um
-off the gate, so that the Metal1 strips along a finger are 0.93 um apart. Each
-lane ends in a substrate tap under grounded Metal1 and Metal2, which separates
-it from the next and keeps every device well within the 20 um latch-up reach.
-A lane takes four bus slots, five for a four-unit group. All transistors are
-0.13 um long.
+off the gate, so that the Metal1 strips along a finger are 0.93 um apart and
+a group holding its sample couples a quarter as much to its sampling line.
+All transistors are 0.13 um long.
 
 The hold capacitors (23.04 um square, 0.8 pF each) sit on their own Metal5
 plate below the lanes, and each top plate reaches its output line through
 TopVia1 on an island in that plate. Sheets wider than 30 um get holes where
-no drop runs (the slit rules).
+no line runs (the slit rules).
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +95,7 @@ no drop runs (the slit rules).
    * - Port
      - Label
    * - vss
-     - Metal5 at the lower left corner of the lower block
+     - Metal5 of the array's ground sheet
    * - vcm, n0p, n0n, n1p, n1n, outp, outn, ph0 to ph20
      - lower end of the Metal4 line
 
@@ -124,64 +109,74 @@ of that node's read and integrate switches, and prints the largest distance of
 any group's area centroid from the centroid of all 192 halves. The row
 ``unit_centroid`` allows 0.5 um, half of what one half moved by one row does
 to the largest group (8.4 um over 8 halves). The drawn array gives
-4.0e-14 um, 42 groups and 192 halves.
+2.1e-14 um over 42 groups and 192 halves (``signoff sim
+signoff/sinc_core.toml centroid``).
 
-The planted fault ``tests/faults/layout_unmirrored_column.patch`` trades the
-lower halves of rows 2 and 4 in column 0, so that one half of group A of bank 0,
-cell 2, side p and one of group B of bank 0, cell 0, side n are no longer
-point-symmetric to their upper halves. The connections stay the same, so LVS
-passes, and the centroid figure reads 2.8 um (``signoff run
-signoff/sinc_core.toml --only faults``: caught by ``unit_centroid``).
+The planted fault ``tests/faults/layout_unmirrored_column.patch`` draws the
+lower halves of the clusters of columns 0 and 11 in their own column instead
+of the mirror column, so the groups of those columns are no longer
+point-symmetric about the array centre. The connections stay the same, so LVS
+passes, and the centroid figure reads 50.05 um (caught by ``unit_centroid``
+in the fault run of ``signoff run signoff/sinc_core.toml``).
 
 Checks and wiring
 -----------------
 
-``signoff run signoff/sinc_core.toml --only drc,lvs,pex`` passes DRC in the
-kit's KLayout decks (density excepted) and LVS, and gives an area of
-75,698 um². The extraction holds 126 transistors, 290 cap_cmim (192 halves,
-96 dummies, 2 hold capacitors) and 680 wiring capacitors.
+``signoff run signoff/sinc_core.toml`` passes DRC in the kit's KLayout decks
+and LVS, and gives an area of 69,042 um². The extraction (``signoff extract
+signoff/sinc_core.toml sinc_core``) holds 126 transistors, 254 cap_cmim (192
+halves, 60 dummies, 2 hold capacitors) and 665 wiring capacitors.
 
 ``measure.wiring`` (bench ``wiring``) prints the extracted wiring of every
 group, sampling and output node and the alias rejection that these
 capacitances leave for the bank bench's drive with ideal, settled switches
-(row ``wiring_rejection``, at least 52 dB). At typical, on the extraction:
+(row ``wiring_rejection``, at least 52 dB). At typical, on the extraction
+(``signoff sim signoff/sinc_core.toml wiring --corner typical``):
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - To vss (fF)
+     - To quiet nets (fF)
      - To nets with samples (fF)
      - Out of proportion (fF)
    * - one-unit group
-     - 188.7 to 191.5
-     - 3.3 to 4.3
-     - 6.1 to 9.0
+     - 32.5 to 33.0
+     - 0.3
+     - 2.3 to 2.8
+     - 0.00
    * - two-unit group
-     - 367.2 to 369.7
-     - 6.6 to 8.4
-     - 4.0 to 4.6
+     - 66.6 to 67.8
+     - 0.5
+     - 2.9 to 4.1
+     - 0.00
    * - three-unit group
-     - 544.6 to 547.6
-     - 8.8 to 11.6
-     - -1.3 to -1.0
+     - 100.2 to 101.2
+     - 0.7
+     - 4.9 to 5.9
+     - -0.01 to 0.01
    * - four-unit group
-     - 720.1 to 723.8
-     - 13.0 to 16.4
-     - -6.8 to -6.5
+     - 134.7 to 137.3
+     - 0.8
+     - 4.3 to 6.9
+     - -0.01 to 0.00
    * - n0p, n0n, n1p, n1n
-     - 134.3 to 139.3
-     - 10.5 to 10.7
+     - 100.2 to 101.1
+     - 0.8 to 0.9
+     - 9.4 to 9.5
      -
    * - outp, outn, besides the 0.8 pF hold capacitor
-     - 149.3 to 150.9
+     - 113.8 to 115.4
+     - 0.9 to 1.0
      - 16.6
      -
 
-The wiring is 1.86 times the units' capacitance, almost all of it in
-proportion to the unit count. The computed rejection is 55.28 dB at typical,
-55.72 dB at the slow corners and 54.80 dB at the fast corners (``signoff sim
-signoff/sinc_core.toml wiring --corner NAME``).
+The wiring to vss is 0.356 times the units' capacitance at typical (0.324 at
+the slow corners and 0.395 at the fast ones), in proportion to the unit count
+within 0.01 fF. The computed rejection is 55.00 dB at typical, 55.35 dB at the
+slow corners and 54.58 dB at the fast corners (``signoff sim
+signoff/sinc_core.toml wiring``).
 
 Bank bench
 ----------
