@@ -21,6 +21,9 @@ GRID = FC / 128
 GRID_POINTS = 590
 ROOT = Path(__file__).resolve().parents[1]
 MATCH = ROOT / "benches" / "rf_match.inc"
+SEQUENCER_DELAYS = ROOT / "benches" / "sequencer_delays.inc"
+SEQUENCER_PINS = ROOT / "benches" / "sequencer_pins.inc"
+PHASE_DRIVERS = ROOT / "spice" / "sinc_drivers.spice"
 ERROR_LINE = re.compile(r"^\s*(error\b|error:|fatal\b)|timestep too small|simulation\(s\) aborted|"
                         r"no such vector|unable to open|undefined parameter|cannot open|"
                         r"is not a valid .* line|too (few|many) parameters for subcircuit", re.I | re.M)
@@ -329,6 +332,7 @@ def sampler_block(corner):
 class Bank:
     capacitances: Capacitances
     switches: list
+    sizes: dict
 
 
 def bank_block(corner, cell="sinc_core"):
@@ -346,11 +350,13 @@ def bank_block(corner, cell="sinc_core"):
     internal = sorted(touched - set(flat.ports) - {"0"})
     capacitances = cell_capacitances(corner, cell, fixed, lambda net: corner.vdd / 4, internal)
     switches = []
+    sizes = {}
     for device in flat.transistors:
         if device.gate not in phases or not device.model.endswith("nmos"):
             raise DataError(f"{cell}: transistor {device.name} is not an nmos switch on a phase")
         switches.append((device.drain, device.source, int(device.gate[2:]), device.name))
-    return Bank(capacitances, switches)
+        sizes[device.name] = (device.model, device.width, device.length)
+    return Bank(capacitances, switches, sizes)
 
 
 RESISTOR_DECK = """xsource a 0 0 {model} w={width:.6g} l={length:.6g}
@@ -374,3 +380,162 @@ def resistor_value(corner, model, width, length):
     if not conductance > 0:
         raise DataError(f"{model} w={width} l={length} reads no conductance")
     return 1.0 / conductance
+
+
+SWITCH_DECK = """vgate gate 0 dc 0
+vsource common 0 dc {vcm:.6g}
+{devices}
+.control
+dc vgate 0 {vdd:.6g} {step:.6g}
+{measures}
+set wr_singlescale
+set wr_vecnames
+wrdata switch_conductance.txt {names}
+.endc
+"""
+
+SWITCH_PROBE = 1e-3
+
+
+@dataclass
+class SwitchCurves:
+    """Channel conductance of each switch size against its gate voltage, drain and source at vcm."""
+
+    gate: np.ndarray
+    conductance: dict
+
+    def on(self, size):
+        return float(self.conductance[size][-1])
+
+    def half_level(self, sizes):
+        """Gate voltage at which the switches together conduct half of what they conduct at vdd."""
+        total = sum(self.conductance[size] for size in sizes)
+        half = 0.5 * total[-1]
+        if not half > 0 or total.max() > total[-1] or total[0] >= half:
+            raise DataError("the switches' conductance does not rise to its largest at vdd")
+        k = int(np.argmax(total >= half))
+        return float(self.gate[k - 1] + (half - total[k - 1]) * (self.gate[k] - self.gate[k - 1]) / (total[k] - total[k - 1]))
+
+
+def switch_curves(corner, sizes, points=200):
+    """DC sweep of the gate of one switch of each size, 1 mV across it at vcm (vdd/4)."""
+    sizes = sorted(set(sizes))
+    if not sizes:
+        raise DataError("no switches to sweep")
+    devices, measures, names = [], [], []
+    for index, (model_name, width, length) in enumerate(sizes):
+        devices.append(f"vdrain{index} drain{index} 0 dc {corner.vdd / 4 + SWITCH_PROBE:.6g}")
+        devices.append(f"xswitch{index} drain{index} gate common 0 {model_name} w={width:.6g} l={length:.6g} ng=1")
+        measures.append(f"let g{index} = -i(vdrain{index}) / {SWITCH_PROBE:g}")
+        names.append(f"g{index}")
+    run_ngspice(corner, "switch_conductance", SWITCH_DECK.format(
+        vcm=corner.vdd / 4, vdd=corner.vdd, step=corner.vdd / points, devices="\n".join(devices),
+        measures="\n".join(measures), names=" ".join(names)))
+    _, gate, vectors = read_output(corner, "switch_conductance.txt")
+    missing = [name for name in names if name not in vectors]
+    if missing or len(gate) < points or abs(gate[-1] - corner.vdd) > 1e-6 * corner.vdd:
+        raise DataError(f"switch_conductance.txt: missing {missing or 'points'}")
+    return SwitchCurves(gate, {size: vectors[name] for size, name in zip(sizes, names)})
+
+
+PHASE_KINDS = ["select"] * 12 + ["read"] * 6 + ["reset"] * 3
+
+# clk2 rises at 1 ns and 5 ns and falls at 3 ns and 7 ns, the start of each 30 ps edge as in the benches
+TIMING_EDGES = {"on": 5e-9, "off": 7e-9}
+
+TIMING_DECK = """.include {delays}
+.include {pins}
+.include {drivers}
+vsupply vdd 0 {{vdd}}
+vcm vcm 0 {{vdd/4}}
+vn0p n0p 0 {{vdd/4}}
+vn0n n0n 0 {{vdd/4}}
+vn1p n1p 0 {{vdd/4}}
+vn1n n1n 0 {{vdd/4}}
+
+vclk clk 0 pulse(0 {{vdd}} 1n 30p 30p 1.97n 4n)
+rclk clk clk2 50
+vrst rst_n 0 0
+vhalf lo_half 0 0
+xpins 0 clk2 rst_n lo_half sequencer_pins
+
+asense [clk2] [d_clk2] timing_sense
+.model timing_sense adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+acore d_clk2 d_core timing_core
+.model timing_core d_buffer rise_delay=1p fall_delay=1p input_load=1e-15
+{chains}
+{models}
+xdrv vdd 0 {inputs} {phases} sinc_drivers
+xdut 0 vcm n0p n0n n1p n1n outp outn {phases} {cell}
+
+.option xtrtol=7
+.control
+tran 5p 9n
+set wr_singlescale
+set wr_vecnames
+wrdata phase_timing.txt {vectors}
+.endc
+"""
+
+TIMING_MODELS = """.model timing_{kind} d_buffer rise_delay={{seq_i_{kind}_rise_delay}} fall_delay={{seq_i_{kind}_fall_delay}} input_load=1e-15
+.model timing_{kind}_drive dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15
++ t_rise={{seq_i_{kind}_rise_ramp}} t_fall={{seq_i_{kind}_fall_ramp}}"""
+
+
+@dataclass
+class PhaseTiming:
+    """When each phase's switches turn on and off after the clk2 edge that sets or clears it,
+    and the gate level taken as that instant."""
+
+    on: dict
+    off: dict
+    level: dict
+
+
+def crossing(time, values, level, after, rising):
+    """First time after 'after' at which values cross level in the given direction."""
+    start = np.searchsorted(time, after)
+    above = values[start:] > level
+    found = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
+    if not len(found):
+        return None
+    k = start + found[0]
+    return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
+
+
+def phase_timing(corner, bank, cell="sinc_core"):
+    """Each phase of the I ring through its routed delay, its bridge and its phase driver into the
+    bank's own lines, and the instants at which its switches pass half their conductance."""
+    curves = switch_curves(corner, bank.sizes.values())
+    level = {}
+    for phase in range(len(PHASE_KINDS)):
+        sizes = [bank.sizes[name] for _, _, number, name in bank.switches if number == phase]
+        if not sizes:
+            raise DataError(f"{cell}: no switch on ph{phase}")
+        level[phase] = curves.half_level(sizes)
+    chains = []
+    for phase, kind in enumerate(PHASE_KINDS):
+        chains.append(f"adelay{phase} d_core d_late{phase} timing_{kind}")
+        chains.append(f"adrive{phase} [d_late{phase}] [seq{phase}] timing_{kind}_drive")
+    phases = " ".join(f"ph{phase}" for phase in range(len(PHASE_KINDS)))
+    inputs = " ".join(f"seq{phase}" for phase in range(len(PHASE_KINDS)))
+    models = "\n".join(TIMING_MODELS.format(kind=kind) for kind in dict.fromkeys(PHASE_KINDS))
+    run_ngspice(corner, "phase_timing", TIMING_DECK.format(
+        delays=SEQUENCER_DELAYS, pins=SEQUENCER_PINS, drivers=PHASE_DRIVERS, chains="\n".join(chains),
+        models=models, inputs=inputs, phases=phases, cell=cell,
+        vectors=" ".join(f"v(ph{phase})" for phase in range(len(PHASE_KINDS)))))
+    _, time, vectors = read_output(corner, "phase_timing.txt")
+    on, off = {}, {}
+    for phase in range(len(PHASE_KINDS)):
+        line = vectors.get(f"v(ph{phase})")
+        if line is None:
+            raise DataError(f"phase_timing.txt: no v(ph{phase})")
+        rise = crossing(time, line, level[phase], TIMING_EDGES["on"], True)
+        fall = crossing(time, line, level[phase], TIMING_EDGES["off"], False)
+        if rise is None or fall is None or not rise < TIMING_EDGES["off"]:
+            raise DataError(f"ph{phase} does not pass {level[phase]:.3f} V after each clk2 edge")
+        if np.max(line[(time > rise) & (time < TIMING_EDGES["off"])]) < 0.9 * corner.vdd:
+            raise DataError(f"ph{phase} does not reach 90% of the supply")
+        on[phase] = rise - TIMING_EDGES["on"]
+        off[phase] = fall - TIMING_EDGES["off"]
+    return PhaseTiming(on, off, level), curves

@@ -41,6 +41,8 @@ class Network:
     capacitors: list = field(default_factory=list)
     conductors: list = field(default_factory=list)
     switches: list = field(default_factory=list)
+    resistive_switches: list = field(default_factory=list)
+    delays: dict = field(default_factory=dict)
     lines: list = field(default_factory=list)
     units: list = field(default_factory=list)
     mismatch: float = None
@@ -65,6 +67,9 @@ class Network:
         out += [f"capacitance {self.index(a)} {self.node_or_ground(b)} {value:.9e}" for a, b, value in self.capacitors]
         out += [f"conductance {self.index(a)} {self.node_or_ground(b)} {value:.9e}" for a, b, value in self.conductors]
         out += [f"switch {self.index(a)} {self.node_or_ground(b)} {kind} {number}" for a, b, kind, number in self.switches]
+        out += [f"resistive_switch {self.index(a)} {self.node_or_ground(b)} {kind} {number} {value:.9e}"
+                for a, b, kind, number, value in self.resistive_switches]
+        out += [f"delay {kind} {number} {on:.6e} {off:.6e}" for (kind, number), (on, off) in sorted(self.delays.items())]
         if self.mismatch is not None:
             # the kit scales a unit by 1 + s N(0, 1) / sqrt(area in um^2)
             out += [f"unit {self.index(a)} {self.node_or_ground(b)} {value:.9e} "
@@ -374,9 +379,15 @@ BANK_RECORD_COUNT = 32
 
 
 def bank_network(corner, drive):
-    """The extracted bank alone, its sampling nodes driven as the bank bench drives them."""
+    """The extracted bank alone, its sampling nodes driven as the bank bench drives them.
+
+    Every phase turns its switches on and off as late after its clk2 edge as the phase timing
+    block finds, and the integrate switches keep their on-conductance, in series with the source.
+    Reads and resets settle within their phases and are taken as ideal.
+    """
     bank = blocks.bank_block(corner)
     resistance = blocks.resistor_value(corner, *drive.resistor)
+    timing, curves = blocks.phase_timing(corner, bank)
     network = Network()
     add_cell(network, bank.capacitances, lambda net: net)
     for drain, source, phase, name in bank.switches:
@@ -385,7 +396,12 @@ def bank_network(corner, drive):
             ends.reverse()
         if ends[0] is None:
             raise DataError(f"bank switch {name} has vcm on both sides")
-        network.switches.append((ends[0], ends[1], "i", phase))
+        if blocks.PHASE_KINDS[phase] == "select":
+            network.resistive_switches.append((ends[0], ends[1], "i", phase, curves.on(bank.sizes[name])))
+        else:
+            network.switches.append((ends[0], ends[1], "i", phase))
+    for phase in range(len(blocks.PHASE_KINDS)):
+        network.delays[("i", phase)] = (timing.on[phase], timing.off[phase])
     quarters = sample_quarters(drive.periods, BANK_RECORD_COUNT)
     network.lines += [f"quarter_time {QUARTER:.12e}", f"quarters {4 * drive.periods}", f"reset_quarter {RESET_QUARTER}",
                       "drive held"]

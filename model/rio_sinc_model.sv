@@ -3,10 +3,10 @@
 module rio_sinc_model;
 
     localparam int MAX_NODES = 160;
-    localparam int MAX_CONFIGS = 40;
+    localparam int MAX_CONFIGS = 128;
     localparam int MAX_SWITCHES = 400;
     localparam int MAX_QUARTERS = 1200;
-    localparam int MAX_DRIVEN = 4;
+    localparam int MAX_DRIVEN = 16;
     localparam int MAX_TONES = 2;
     localparam int MAX_RECORDS = 2;
     localparam int MAX_SAMPLES = 64;
@@ -15,6 +15,9 @@ module rio_sinc_model;
     localparam int MAX_SWEEP = 600;
     localparam int MAX_HELD = 4;
     localparam int MAX_KERNEL = 800;
+    localparam int MAX_SEGMENTS = 4 * MAX_QUARTERS;
+    localparam int MAX_LAG = 4;
+    localparam real TIME_RESOLUTION = 1e-15;
     localparam int SCRATCH = MAX_NODES;
     localparam real PI = 3.14159265358979323846;
 
@@ -28,6 +31,12 @@ module rio_sinc_model;
     int switch_b [MAX_SWITCHES];
     int switch_kind [MAX_SWITCHES];
     int switch_index [MAX_SWITCHES];
+    real switch_conductance [MAX_SWITCHES];
+
+    // delay from the RTL's edge to each phase's switches turning on and off, by path and phase
+    real on_delay [2 * 21];
+    real off_delay [2 * 21];
+    logic delayed;
 
     // sources and tones
     int drive_held;
@@ -75,6 +84,13 @@ module rio_sinc_model;
     logic [43:0] config_key [MAX_CONFIGS];
     int config_count;
     int quarter_config [MAX_QUARTERS];
+    logic [20:0] rtl_i [MAX_QUARTERS];
+    logic [20:0] rtl_q [MAX_QUARTERS];
+    int segment_count;
+    int segment_quarter [MAX_SEGMENTS];
+    int segment_config [MAX_SEGMENTS];
+    real segment_start [MAX_SEGMENTS];
+    real segment_length [MAX_SEGMENTS];
     real emap [MAX_CONFIGS * MAX_NODES * MAX_NODES];
     real hmap [MAX_CONFIGS * MAX_NODES * MAX_NODES];
     int row_low [MAX_CONFIGS * MAX_NODES];
@@ -93,6 +109,7 @@ module rio_sinc_model;
     real scratch_a [SCRATCH * SCRATCH];
     real scratch_b [SCRATCH * SCRATCH];
     real scratch_c [SCRATCH * SCRATCH];
+    real scratch_g [MAX_NODES * MAX_NODES];
     real small_a [MAX_DRIVEN][MAX_DRIVEN];
     real small_v [MAX_DRIVEN][MAX_DRIVEN];
 
@@ -151,6 +168,11 @@ module rio_sinc_model;
         quarter_count = 0;
         reset_quarter = -1;
         output_folder = ".";
+        delayed = 0;
+        for (int i = 0; i < 2 * 21; i++) begin
+            on_delay[i] = 0.0;
+            off_delay[i] = 0.0;
+        end
         for (int i = 0; i < MAX_NODES * MAX_NODES; i++) begin
             capacitance[i] = 0.0;
             conductance[i] = 0.0;
@@ -185,7 +207,27 @@ module rio_sinc_model;
                 switch_kind[switch_count] = (name == "lo") ? 0 : (name == "i") ? 1 : (name == "q") ? 2 : -1;
                 if (switch_kind[switch_count] < 0) $fatal(1, "model: switch control %s", name);
                 switch_index[switch_count] = k;
+                switch_conductance[switch_count] = 0.0;
                 switch_count++;
+            end else if (key == "resistive_switch") begin
+                code = $fscanf(fd, "%d %d %s %d %g", a, b, name, k, value);
+                need(code, 5, key);
+                if (name != "i" && name != "q") $fatal(1, "model: resistive switch control %s", name);
+                if (!(value > 0.0)) $fatal(1, "model: resistive switch with conductance %g", value);
+                switch_a[switch_count] = a;
+                switch_b[switch_count] = b;
+                switch_kind[switch_count] = (name == "i") ? 1 : 2;
+                switch_index[switch_count] = k;
+                switch_conductance[switch_count] = value;
+                switch_count++;
+            end else if (key == "delay") begin
+                code = $fscanf(fd, "%s %d %g %g", name, k, x, y);
+                need(code, 4, key);
+                if ((name != "i" && name != "q") || k < 0 || k > 20) $fatal(1, "model: delay of %s %0d", name, k);
+                if (!(x >= 0.0 && y >= 0.0)) $fatal(1, "model: negative delay of %s %0d", name, k);
+                on_delay[(name == "q") * 21 + k] = x;
+                off_delay[(name == "q") * 21 + k] = y;
+                delayed = 1;
             end else if (key == "drive") begin
                 code = $fscanf(fd, "%s", name);
                 need(code, 1, key);
@@ -278,6 +320,9 @@ module rio_sinc_model;
         if (quarter_count < 8 || quarter_count > MAX_QUARTERS) $fatal(1, "model: %0d quarters", quarter_count);
         if (!(quarter_time > 0.0)) $fatal(1, "model: no quarter_time");
         if (reset_quarter < 0) $fatal(1, "model: no reset_quarter");
+        for (int i = 0; i < 2 * 21; i++)
+            if (on_delay[i] >= MAX_LAG * quarter_time || off_delay[i] >= MAX_LAG * quarter_time)
+                $fatal(1, "model: a phase delay is %0d quarters or more", MAX_LAG);
         if (tone_count < 1 || record_count < 1 || sample_count < 1) $fatal(1, "model: no tone, record or sample");
         for (int i = 0; i < node_count; i++)
             if (capacitance[i * MAX_NODES + i] <= 0.0) $fatal(1, "model: node %s has no capacitance", node_name[i]);
@@ -353,14 +398,25 @@ module rio_sinc_model;
         real ghu [MAX_DRIVEN][MAX_DRIVEN];
         real rate;
 
-        // super-nodes: nodes that closed switches join; a switch to vcm grounds its super-node
+        // super-nodes: nodes that closed switches join; a switch to vcm grounds its super-node.
+        // A resistive switch joins nothing: it adds its conductance to those of the sources.
         for (int i = 0; i < node_count; i++) begin
             parent[i] = i;
             grounded[i] = 0;
         end
+        for (int i = 0; i < node_count * MAX_NODES; i++) scratch_g[i] = conductance[i];
         for (int s = 0; s < switch_count; s++)
             if (closed(s, lo_quarter, pi, pq)) begin
-                if (switch_b[s] < 0) grounded[switch_a[s]] = 1;
+                if (switch_conductance[s] > 0.0) begin
+                    a = switch_a[s];
+                    b = switch_b[s];
+                    scratch_g[a * MAX_NODES + a] += switch_conductance[s];
+                    if (b >= 0) begin
+                        scratch_g[b * MAX_NODES + b] += switch_conductance[s];
+                        scratch_g[a * MAX_NODES + b] -= switch_conductance[s];
+                        scratch_g[b * MAX_NODES + a] -= switch_conductance[s];
+                    end
+                end else if (switch_b[s] < 0) grounded[switch_a[s]] = 1;
                 else begin
                     a = root(switch_a[s]);
                     b = root(switch_b[s]);
@@ -455,15 +511,19 @@ module rio_sinc_model;
                 end
         end
 
-        // driven super-nodes: those holding a node with a source conductance
+        // driven super-nodes: those holding a node with a source or a closed resistive switch on it;
+        // a resistive switch into a grounded super-node is a conductance to ground
         d = 0;
         for (int i = 0; i < node_count; i++) driven_of_node[c * MAX_NODES + i] = -1;
         for (int i = 0; i < node_count; i++)
-            if (conductance[i * MAX_NODES + i] != 0.0) begin
-                if (super_of[i] < 0) $fatal(1, "model: driven node %s is grounded", node_name[i]);
+            if (scratch_g[i * MAX_NODES + i] != 0.0) begin
+                if (super_of[i] < 0 && conductance[i * MAX_NODES + i] != 0.0)
+                    $fatal(1, "model: driven node %s is grounded", node_name[i]);
+                if (super_of[i] < 0) continue;
                 a = -1;
                 for (int k = 0; k < d; k++) if (super_of[driven_rep[c * MAX_DRIVEN + k]] == super_of[i]) a = k;
                 if (a < 0) begin
+                    if (d >= MAX_DRIVEN) $fatal(1, "model: more than %0d driven super-nodes", MAX_DRIVEN);
                     a = d++;
                     driven_rep[c * MAX_DRIVEN + a] = i;
                 end
@@ -482,13 +542,13 @@ module rio_sinc_model;
         for (int x = 0; x < d; x++)
             for (int y = 0; y < d; y++) begin
                 kdd[x][y] = hmap[base + (driven_rep[c * MAX_DRIVEN + x]) * MAX_NODES + driven_rep[c * MAX_DRIVEN + y]];
-                sum = 0.0;
-                for (int i = 0; i < node_count; i++)
-                    for (int j = 0; j < node_count; j++)
-                        if (driven_of_node[c * MAX_NODES + i] == x && driven_of_node[c * MAX_NODES + j] == y)
-                            sum += conductance[i * MAX_NODES + j];
-                small_a[x][y] = sum;
+                small_a[x][y] = 0.0;
             end
+        for (int i = 0; i < node_count; i++)
+            if (driven_of_node[c * MAX_NODES + i] >= 0)
+                for (int j = 0; j < node_count; j++)
+                    if (driven_of_node[c * MAX_NODES + j] >= 0)
+                        small_a[driven_of_node[c * MAX_NODES + i]][driven_of_node[c * MAX_NODES + j]] += scratch_g[i * MAX_NODES + j];
         symmetric_eigen(d);
         for (int x = 0; x < d; x++)
             if (!(small_a[x][x] > 0.0)) $fatal(1, "model: source conductance is not positive definite");
@@ -541,11 +601,19 @@ module rio_sinc_model;
             end
     endtask
 
-    // configurations of every quarter, from the sequencer RTL clocked as the LO clocks it
+    // the switch configuration of every segment: the sequencer RTL is clocked as the LO clocks it,
+    // and each phase's switches follow its edges by their own on and off delays, so a quarter is
+    // split wherever a delayed edge falls inside it
     task automatic schedule();
-        logic [43:0] key;
-        int found, lo_quarter;
+        int lo_quarter, count, k, line, found;
+        logic [20:0] now_i, now_q;
+        logic old_value, new_value;
+        real offset, start, next;
+        real event_offset [2 * 21 * (MAX_LAG + 1)];
+        int event_line [2 * 21 * (MAX_LAG + 1)];
+        logic event_value [2 * 21 * (MAX_LAG + 1)];
         config_count = 0;
+        segment_count = 0;
         rst_n = 0;
         clk2 = 0;
         lo_half = 0;
@@ -558,23 +626,79 @@ module rio_sinc_model;
             #10;
             if (q == reset_quarter) rst_n = 1;
             #10;
-            key = {lo_quarter[1:0], phase_i, phase_q};
-            found = -1;
-            for (int c = 0; c < config_count; c++) if (config_key[c] == key) found = c;
-            if (found < 0) begin
-                if (config_count >= MAX_CONFIGS) $fatal(1, "model: more than %0d switch configurations", MAX_CONFIGS);
-                found = config_count++;
-                config_key[found] = key;
-                build_config(found, lo_quarter, phase_i, phase_q);
+            rtl_i[q] = phase_i;
+            rtl_q[q] = phase_q;
+        end
+
+        now_i = rtl_i[0];
+        now_q = rtl_q[0];
+        for (int q = 0; q < quarter_count; q++) begin
+            lo_quarter = q % 4;
+
+            // delayed edges that fall in this quarter
+            count = 0;
+            for (int lag = 0; lag <= MAX_LAG; lag++)
+                if (q - lag >= 1)
+                    for (line = 0; line < 42; line++) begin
+                        old_value = (line < 21) ? rtl_i[q - lag - 1][line] : rtl_q[q - lag - 1][line - 21];
+                        new_value = (line < 21) ? rtl_i[q - lag][line] : rtl_q[q - lag][line - 21];
+                        offset = (new_value ? on_delay[line] : off_delay[line]) - lag * quarter_time;
+                        if (old_value != new_value && offset > -0.5 * TIME_RESOLUTION
+                                && offset < quarter_time - 0.5 * TIME_RESOLUTION) begin
+                            k = count++;
+                            while (k > 0 && event_offset[k - 1] > offset) begin
+                                event_offset[k] = event_offset[k - 1];
+                                event_line[k] = event_line[k - 1];
+                                event_value[k] = event_value[k - 1];
+                                k--;
+                            end
+                            event_offset[k] = (offset < TIME_RESOLUTION) ? 0.0 : offset;
+                            event_line[k] = line;
+                            event_value[k] = new_value;
+                        end
+                    end
+
+            // one segment from each edge to the next
+            start = 0.0;
+            k = 0;
+            forever begin
+                while (k < count && event_offset[k] <= start + TIME_RESOLUTION) begin
+                    if (event_line[k] < 21) now_i[event_line[k]] = event_value[k];
+                    else now_q[event_line[k] - 21] = event_value[k];
+                    k++;
+                end
+                next = (k < count) ? event_offset[k] : quarter_time;
+                find_config(lo_quarter, now_i, now_q, found);
+                if (start == 0.0) quarter_config[q] = found;
+                if (segment_count >= MAX_SEGMENTS) $fatal(1, "model: more than %0d segments", MAX_SEGMENTS);
+                segment_quarter[segment_count] = q;
+                segment_config[segment_count] = found;
+                segment_start[segment_count] = q * quarter_time + start;
+                segment_length[segment_count] = next - start;
+                segment_count++;
+                if (k >= count) break;
+                start = next;
             end
-            quarter_config[q] = found;
         end
     endtask
 
-    // one tone through every quarter, from rest
+    task automatic find_config(input int lo_quarter, input logic [20:0] pi, input logic [20:0] pq, output int found);
+        logic [43:0] key;
+        key = {lo_quarter[1:0], pi, pq};
+        found = -1;
+        for (int c = 0; c < config_count; c++) if (config_key[c] == key) found = c;
+        if (found < 0) begin
+            if (config_count >= MAX_CONFIGS) $fatal(1, "model: more than %0d switch configurations", MAX_CONFIGS);
+            found = config_count++;
+            config_key[found] = key;
+            build_config(found, lo_quarter, pi, pq);
+        end
+    endtask
+
+    // one tone through every segment, from rest
     task automatic run_tone(input int tone);
-        int c, base, d, low, high, index, phase, last;
-        real sr, si, wr, wi, rate, decay, omega, pr, pi_, er, ei, denominator, time0, ur, ui, held_time;
+        int q, c, base, d, low, high, index, phase, last;
+        real sr, si, wr, wi, rate, decay, omega, pr, pi_, er, ei, denominator, time0, ur, ui, held_time, length;
         real eta_r [MAX_DRIVEN];
         real eta_i [MAX_DRIVEN];
         real drive_r [MAX_DRIVEN];
@@ -586,8 +710,10 @@ module rio_sinc_model;
             vr[i] = 0.0;
             vi[i] = 0.0;
         end
-        for (int q = 0; q < quarter_count; q++) begin
-            c = quarter_config[q];
+        for (int s = 0; s < segment_count; s++) begin
+            q = segment_quarter[s];
+            c = segment_config[s];
+            length = segment_length[s];
             base = c * MAX_NODES * MAX_NODES;
             if (keep_history)
                 for (int i = 0; i < node_count; i++) begin
@@ -622,7 +748,7 @@ module rio_sinc_model;
                 drive_r[a] = 0.0;
                 drive_i[a] = 0.0;
             end
-            time0 = q * quarter_time;
+            time0 = segment_start[s];
             if (!drive_held) begin
                 for (int i = 0; i < node_count; i++)
                     if (driven_of_node[c * MAX_NODES + i] >= 0) begin
@@ -647,10 +773,10 @@ module rio_sinc_model;
                     drive_i[index] += ui;
                 end
 
-            // each mode decays toward what the sources drive it to, exactly over the quarter
+            // each mode decays toward what the sources drive it to, exactly over the segment
             for (int m = 0; m < d; m++) begin
                 rate = mode_rate[c * MAX_DRIVEN + m];
-                decay = $exp(-rate * quarter_time);
+                decay = $exp(-rate * length);
                 er = 0.0;
                 ei = 0.0;
                 for (int a = 0; a < d; a++) begin
@@ -666,8 +792,8 @@ module rio_sinc_model;
                 if (!drive_held) begin
                     // psi = (exp(j w T) - exp(-rate T)) / (rate + j w), then times exp(j w t0)
                     denominator = rate * rate + omega * omega;
-                    pr = $cos(omega * quarter_time) - decay;
-                    pi_ = $sin(omega * quarter_time);
+                    pr = $cos(omega * length) - decay;
+                    pi_ = $sin(omega * length);
                     wr = (pr * rate + pi_ * omega) / denominator;
                     wi = (pi_ * rate - pr * omega) / denominator;
                     ur = wr * $cos(omega * time0) - wi * $sin(omega * time0);
@@ -703,9 +829,9 @@ module rio_sinc_model;
                     vi[i] += xmap[(c * MAX_NODES + i) * MAX_DRIVEN + m] * eta_i[m];
                 end
 
-            // held output, sampled as the channel bench samples it
+            // held output at the end of the quarter, sampled as the channel bench samples it
             for (int n = 0; n < sample_count; n++)
-                if (sample_quarter[n] == q)
+                if (sample_quarter[n] == q && (s + 1 == segment_count || segment_quarter[s + 1] != q))
                     for (int r = 0; r < record_count; r++) begin
                         output_r[(tone * MAX_RECORDS + r) * MAX_SAMPLES + n] = vr[record_p[r]] - vr[record_n[r]];
                         output_i[(tone * MAX_RECORDS + r) * MAX_SAMPLES + n] = vi[record_p[r]] - vi[record_n[r]];
@@ -739,8 +865,10 @@ module rio_sinc_model;
         read_parameters(parameter_path);
         keep_history = (unit_count > 0 || sweep_count > 0);
         schedule();
-        $display("model: %0d nodes, %0d switches, %0d configurations over %0d quarters",
-                 node_count, switch_count, config_count, quarter_count);
+        $display("model: %0d nodes, %0d switches, %0d configurations over %0d quarters in %0d segments",
+                 node_count, switch_count, config_count, quarter_count, segment_count);
+        if (keep_history && segment_count != quarter_count)
+            $fatal(1, "model: the sweep and the Monte Carlo take whole quarters, and the phase delays split them");
         for (int t = 0; t < tone_count; t++) run_tone(t);
         write_records();
         if (keep_history) begin
