@@ -69,7 +69,7 @@ class Network:
         out += [f"switch {self.index(a)} {self.node_or_ground(b)} {kind} {number}" for a, b, kind, number in self.switches]
         out += [f"resistive_switch {self.index(a)} {self.node_or_ground(b)} {kind} {number} {value:.9e}"
                 for a, b, kind, number, value in self.resistive_switches]
-        out += [f"delay {kind} {number} {on:.6e} {off:.6e}" for (kind, number), (on, off) in sorted(self.delays.items())]
+        out += [f"delay {kind} {number} {on:.9e} {off:.9e}" for (kind, number), (on, off) in sorted(self.delays.items())]
         if self.mismatch is not None:
             # the kit scales a unit by 1 + s N(0, 1) / sqrt(area in um^2)
             out += [f"unit {self.index(a)} {self.node_or_ground(b)} {value:.9e} "
