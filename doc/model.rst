@@ -20,7 +20,20 @@ it is the bank bench's held samples behind their source resistors. The
 source's super-nodes relax through the modes of ``du/dt = -K G u + K s``
 (K the elastance seen at those super-nodes, G the source conductance), which
 is solved exactly over the quarter, and the other nodes follow by capacitive
-division. The output is the differential filter output at the end of the
+division.
+
+In bank mode the switches of each phase turn on and off a measured time after
+the RTL's clk2 edge, so a quarter is split into segments wherever such an
+instant falls inside it, and each segment is solved as a quarter is. The
+integrate switches are conductances there, not joins: a closed select adds
+its on-conductance between the sampling line and its group to G, so the cell
+settles through the switch in series with the source resistor. Reads and
+resets stay ideal joins, because they settle within their phases. At
+slow_cold a read switch conducts about 2 mS a unit, so a group settles onto
+the output with about 70 ps against about 1 ns of read, and a reset leaves
+about 6e-4 of a group's voltage, which its next integration removes (estimates
+from the switches' DC conductance). In the channel no delay is given,
+every segment is a whole quarter, and the LO ends each integration window. The output is the differential filter output at the end of the
 quarter in which the bench samples it, and Python takes the same FFT of it as
 the bench (``measure.spectrum``).
 
@@ -51,6 +64,13 @@ the model bench call the same code, and neither keeps results for the other.
      - the netlists: the transistors that the LO drivers gate in the sampler, and those on each phase in the bank
    * - Source resistance of the bank bench
      - AC of its rppd at the corner
+   * - On-conductance of each integrate switch, and the gate voltage at which each phase's switches
+       conduct half of it (bank mode)
+     - DC of one switch of each size, drain and source at vcm (vdd/4) with 1 mV across, gate swept to vdd
+   * - Delay from the clk2 edge to each phase's switches turning on and off (bank mode)
+     - transient of the I ring's routed delays (``benches/sequencer_delays.inc`` at the corner's vdd), bridges
+       and phase drivers (``spice/sinc_drivers.spice``) into the extracted bank, clk2 through 50 ohm as in
+       the benches; each instant is the phase line crossing the half-conductance level above
 
 The LNTA's output admittance is taken at Fc and held over all frequencies.
 At typical its differential part is 0.835 mS and 371 fF a side at Fc and
@@ -161,10 +181,41 @@ run folder of ``signoff sim signoff/rio_sinc.toml channel --corner typical
 post script (transistors 19.32 dB, model 19.26 dB). The other corners' channel
 runs were not made with the model.
 
-In bank mode the model reads 43.94, 46.35, 46.35, 41.83 and 41.76 dB at the
-five corners against the bank bench's 44.64, 46.79, 47.22, 42.65 and 42.85 dB
-(``signoff sim signoff/sinc_core.toml bank --corner NAME``, on today's
-drawing), 0.45 to 1.09 dB apart.
+In bank mode, on the extracted third drawing of the bank, the model and the
+bank bench read (``signoff sim signoff/sinc_core.toml bank --corner NAME``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Bank bench alias rejection (dB)
+     - 55.72
+     - 58.88
+     - 58.78
+     - 54.81
+     - 54.79
+   * - Model with switch timing and on-conductance (dB)
+     - 55.97
+     - 57.06
+     - 57.09
+     - 55.06
+     - 55.11
+   * - model_error_db
+     - 0.25
+     - 1.83
+     - 1.68
+     - 0.25
+     - 0.32
+
+Each run took 47 to 51 s of CPU, of which the model's block simulations and
+run take about 18 s. Without the switch timing the model read 54.96, 55.47,
+55.52, 54.37 and 54.42 dB. The history is in the note on switch timing in the
+bank-mode model.
 
 Mismatch moves the model's notch by about 0.1 dB. The drawn bank's wiring
 already leaks the alias at the level that unit mismatch of 0.12% would, so
@@ -183,11 +234,11 @@ alias bin is therefore set near that floor, whose cause was not traced, and
 the model's rejection is not compared with it. The model's gain agreed within
 0.13 dB in the -50 dBm run as well.
 
-The model leaves out the switches' resistance and charge injection, and the
-LNTA's nonlinearity, and its switches change state at the LO quarter's
-boundary. In the channel the LO ends every integration window, so a phase
-that changes a little later moves no charge. In bank mode the bench's held
-sources keep charging a cell until its select opens, some tens of
-picoseconds after the boundary, through the switch's resistance, and neither
-is in the model. The model reads under the bank bench at every corner; these
-omissions were not tested as the cause.
+The model leaves out charge injection, the channel capacitance of a closed
+switch, the offsets that the phase lines couple onto the groups, and the
+LNTA's and the switches' nonlinearity. In the channel its switches change
+state at the LO quarter's boundary and have no resistance, because the LO
+ends every integration window, so a phase that changes a little later moves
+no charge. In bank mode the held sources keep driving a cell until its select
+opens, about 1.05 ns after the clk2 edge at slow_cold, which the model follows
+by the measured delays.
