@@ -36,7 +36,6 @@ module rio_sinc_model;
     // delay from the RTL's edge to each phase's switches turning on and off, by path and phase
     real on_delay [2 * 21];
     real off_delay [2 * 21];
-    logic delayed;
 
     // sources and tones
     int drive_held;
@@ -168,7 +167,6 @@ module rio_sinc_model;
         quarter_count = 0;
         reset_quarter = -1;
         output_folder = ".";
-        delayed = 0;
         for (int i = 0; i < 2 * 21; i++) begin
             on_delay[i] = 0.0;
             off_delay[i] = 0.0;
@@ -227,7 +225,6 @@ module rio_sinc_model;
                 if (!(x >= 0.0 && y >= 0.0)) $fatal(1, "model: negative delay of %s %0d", name, k);
                 on_delay[(name == "q") * 21 + k] = x;
                 off_delay[(name == "q") * 21 + k] = y;
-                delayed = 1;
             end else if (key == "drive") begin
                 code = $fscanf(fd, "%s", name);
                 need(code, 1, key);
