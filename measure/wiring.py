@@ -16,6 +16,10 @@ from . import spectrum, taps
 from .cli import format_figures, run
 from .wrdata import DataError
 
+# the ideal switches open as each window closes, so a single sample held past the close and
+# gone before the next window on its node gives the taps of the drawing alone
+SINGLE_HOLD = 0.75
+
 PROG = "python3 -m measure.wiring"
 
 GROUP = re.compile(r"xbank([0-2])_xc([0-3])_([ab])([pn])")
@@ -354,7 +358,7 @@ def main(argv=None):
 
         bank = Bank(network)
         figures = {"rejection_db": rejection(bank)}
-        response = taps.taps_from_outputs(bank.outputs(single_samples(), taps.LAST_HOP, taps.HELD))
+        response = taps.taps_from_outputs(bank.outputs(single_samples(), taps.LAST_HOP, SINGLE_HOLD))
         figures |= {f"{name}": value for name, value in response.items()}
         figures |= {
             "wiring_per_unit": ratio,

@@ -75,7 +75,7 @@ def reference_outputs(extra_per_group, last_hop):
 def test_schematic_bank_gives_the_planned_taps(tmp_path):
     network = wiring.read_netlist(write(tmp_path))
     bank = wiring.Bank(network)
-    figures = taps.taps_from_outputs(bank.outputs(wiring.single_samples(), taps.LAST_HOP, taps.HELD))
+    figures = taps.taps_from_outputs(bank.outputs(wiring.single_samples(), taps.LAST_HOP, wiring.SINGLE_HOLD))
     assert [figures[f"c{k}"] for k in range(8)] == pytest.approx([1, 2, 3, 4, 3, 2, 1, 0], abs=1e-6)
     assert figures["newer"] == pytest.approx(0, abs=1e-6)
     assert figures["hold"] == pytest.approx(HOLD / (HOLD + 16 * UNIT), abs=1e-6)
@@ -111,7 +111,7 @@ def test_output_coupled_to_an_integrating_group_weighs_a_newer_sample(tmp_path):
     # 5 fF from outp and outn to cell 3 of every bank, which integrates after the read of its hop
     wires = [(f"out{side}", f"xbank{bank}_xc3_a{side}", 5e-15) for bank in range(3) for side in "pn"]
     bank = wiring.Bank(wiring.read_netlist(write(tmp_path, wires)))
-    figures = taps.taps_from_outputs(bank.outputs(wiring.single_samples(), taps.LAST_HOP, taps.HELD))
+    figures = taps.taps_from_outputs(bank.outputs(wiring.single_samples(), taps.LAST_HOP, wiring.SINGLE_HOLD))
     # the floating output follows its group by 5 fF over all of its own capacitance
     share = 5e-15 / (HOLD + 5e-15)
     per_unit = UNIT / (HOLD + 16 * UNIT + 20e-15)
