@@ -5,12 +5,14 @@ FLOW_CONFIG := flow/config.mk
 
 # the kit's stock OpenROAD flow, from the netlist of make synth to the routed database; its
 # make lvs is left out, as it fails as installed. The netlist is not made again here, because
-# the power bench reads it while the flow bench runs beside it.
+# the power bench reads it while the flow bench runs beside it. The flow's own makefile fails
+# when run in parallel (no rule for 2_1_floorplan.sdc), and make test's -j2 reaches it through
+# signoff, so it runs with -j1; its steps use NUM_CORES threads each.
 flow:
 	@test -s build/rtl/sequencer_synth.v || { echo "no build/rtl/sequencer_synth.v: run make synth"; exit 1; }
 	@rm -rf $(FLOW_BUILD)
 	@mkdir -p $(FLOW_BUILD)
-	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/$(FLOW_CONFIG) \
+	$(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/$(FLOW_CONFIG) \
 	  SEQUENCER_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(FLOW_BUILD) NUM_CORES=2 finish \
 	  > $(FLOW_BUILD)/flow.log 2>&1 || { tail -40 $(FLOW_BUILD)/flow.log; exit 1; }
 
