@@ -76,7 +76,9 @@ receiver-nf: deps
 datasheet: deps
 	$(PYTHON) -m measure.corner_table --out doc/corner_table.rst \
 	  --run signoff/rio_sinc.toml=build/signoff/rio_sinc --run signoff/sinc_core.toml=build/signoff/sinc_core \
-	  --source "logic=RTL in Icarus" --source "centroid=drawn layout"
+	  --source "logic=RTL in Icarus" --source "centroid=drawn layout" \
+	  --source "model=model, block simulations with extracted sinc_core" \
+	  --source "flow=routed sequencer in OpenSTA" --source "wiring=extracted sinc_core, ideal switches"
 
 # both sign-offs side by side, each printed when it ends; the channel's nine long runs and the
 # power run all start at once, so no long run waits for a core

@@ -183,10 +183,11 @@ Bank bench
 
 The bank bench (``benches/bank.sp``) drives the extracted bank's sampling
 nodes with held samples of two tones of 50 mV differential peak through about
-300 ohm of rppd, clocks it from the sequencer RTL through the phase drivers,
-and takes a 32-sample FFT of the held output. Figures of ``signoff sim
-signoff/sinc_core.toml bank --corner NAME``, on the extraction (27 s of CPU at
-typical, 40 s on the first drawing):
+300 ohm of rppd, clocks it from the sequencer RTL with the routed delays
+through the phase drivers, and takes a 32-sample FFT of the held output. Its
+post script also runs the real-number model in bank mode (row
+``bank_model_agreement``). Figures of the sign-off run of ``.ci/run``, on the
+extraction:
 
 .. list-table::
    :header-rows: 1
@@ -194,37 +195,45 @@ typical, 40 s on the first drawing):
    * - Corner
      - Alias rejection (dB)
      - In-channel gain (dB)
+     - Model's rejection (dB)
    * - typical
-     - 60.03
-     - -0.77
+     - 55.72
+     - -0.53
+     - 55.97
    * - slow_cold
-     - 54.88
-     - -0.99
+     - 58.88
+     - -0.53
+     - 57.06
    * - slow_hot
-     - 54.02
-     - -1.00
+     - 58.78
+     - -0.57
+     - 57.09
    * - fast_cold
-     - 57.38
-     - -0.64
+     - 54.81
+     - -0.49
+     - 55.06
    * - fast_hot
-     - 58.12
-     - -0.67
+     - 54.79
+     - -0.52
+     - 55.11
 
 The row ``bank_alias_rejection`` needs 40 dB. The first drawing, a row of 96
 columns with a bus a group across the whole array, read 42.65 to 47.22 dB in
-the sign-off run of ``.ci/run``.
+an earlier sign-off run, and the compact drawing before this one 54.02 to
+60.03 dB (``doc/notes/bank_compact.rst``).
 
 The bench ``taps`` (``benches/bank_taps.sp``) holds one sample of one window
-on a sampling node at a time, for every cell of every bank, and
-``measure.taps`` prints the eight taps referred to the node (scaled to 16
-units), their largest spread over the banks, the largest weight that a sample
-puts on an output read before it was taken (``newer``) and the output hold
-factor. At typical, on the extractions:
+on a sampling node at a time, for every cell of every bank, until its select
+has cleared, and ``measure.taps`` prints the eight taps referred to the node
+(scaled to 16 units), their largest spread over the banks, the largest weight
+that a sample puts on an output read before it was taken (``newer``) and the
+output hold factor. Figures of ``signoff sim signoff/sinc_core.toml taps`` on
+the extraction, with the routed delays:
 
 .. list-table::
    :header-rows: 1
 
-   * - Drawing
+   * - Corner
      - c0 to c7
      - Spread
      - Newer
@@ -234,27 +243,42 @@ factor. At typical, on the extractions:
      -
      -
      -
-   * - this one
-     - 1.023, 2.009, 2.985, 3.967, 2.973, 2.009, 1.027, 0.007
-     - 0.050
-     - 0.017
-     - 0.186
-   * - the first drawing
-     - 1.206, 1.982, 2.815, 3.889, 2.830, 2.057, 1.265, -0.044
-     - 0.049
-     - -0.079
-     - 0.328
+   * - typical
+     - 1.007, 1.997, 3.000, 4.001, 2.999, 1.998, 0.998, -0.000
+     - 0.013
+     - 0.026
+     - 0.317
+   * - slow_cold
+     - 1.007, 1.996, 3.000, 4.003, 3.000, 1.996, 0.998, -0.000
+     - 0.012
+     - 0.024
+     - 0.320
+   * - slow_hot
+     - 1.008, 1.993, 3.001, 4.003, 3.002, 1.994, 0.999, -0.000
+     - 0.015
+     - 0.024
+     - 0.320
+   * - fast_cold
+     - 1.008, 1.997, 3.000, 4.000, 2.998, 1.999, 0.998, -0.001
+     - 0.013
+     - 0.027
+     - 0.314
+   * - fast_hot
+     - 1.008, 1.997, 3.000, 4.000, 2.999, 1.998, 0.998, -0.000
+     - 0.015
+     - 0.027
+     - 0.315
 
-The hold factor is the hold capacitor's share of the read charge, smaller
-here because the read groups carry their wiring.
+The hold factor is the hold capacitor's share of the read charge. On the
+first drawing the taps at typical were 1.206, 1.982, 2.815, 3.889, 2.830,
+2.057, 1.265 and -0.044, with -0.079 on a newer sample.
 
 Channel benches on the extraction
 ---------------------------------
 
-The channel run at typical (``signoff sim signoff/rio_sinc.toml channel
---corner typical --samples 0``) on this extraction gives a conversion gain of
-17.93 dB and an alias rejection of 67.07 dB in 199.8 s of analysis and 28,944
-time points. On the first drawing the same command gave 21.04 dB and 61.92 dB
-in 218.5 s and 28,660 time points, with 2,769 elements in the extracted bank
-against 1,096 here. The wiring adds to each cell's capacitance and lowers the
-charge-sampling gain, and the other corners were not run on this drawing.
+In the sign-off run of ``.ci/run`` the channel on this extraction gives
+19.39 to 22.07 dB of conversion gain and 62.07 to 71.26 dB of alias rejection
+over the corners (21.21 dB and 71.26 dB at typical). The compact drawing
+before it, with 1.86 times the units' capacitance in wiring, gave 17.93 dB at
+typical, and the first drawing 21.04 dB (``signoff sim signoff/rio_sinc.toml
+channel --corner typical --samples 0`` on each).

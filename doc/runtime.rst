@@ -386,3 +386,50 @@ include, took 22.4 minutes, with 18.6 to 21.0 minutes for each channel run,
 8.7 for power and 3.4 for settle, and again the same figures. The whole CI
 meets its 30 minutes. Every channel run misses its 10
 minutes and stands on ``signoff/pending``.
+
+Run time on the present machine
+-------------------------------
+
+The figures above were taken on an earlier 8-core machine. The machine that
+ran the sign-off with the model, the routed sequencer and the third bank
+drawing (8 cores of an AMD EPYC) runs the same channel deck about four times
+faster: 3.3 to 4.2 minutes of CPU alone at typical, with about 105,000 Newton
+iterations at 2 ms each. The sign-off run of ``.ci/run`` from a fresh clone
+with an empty HOME took 11.2 minutes of wall time and 65.3 CPU-minutes in all
+(``/usr/bin/time``: 3,890 s of user and 26 s of system time over every
+process), against the budgets of 30 minutes and 180 CPU-minutes. The spec
+check of ``signoff/rio_sinc.toml`` took 450 s of wall time and its faults
+180 s, and the drawn bank's configuration 148 s in all. ngspice's total
+analysis time of each long run, with up to twelve simulations sharing the
+cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Minutes
+   * - channel, typical
+     - 6.6
+   * - channel, slow_cold
+     - 6.7
+   * - channel, slow_hot
+     - 5.9
+   * - channel, fast_cold
+     - 7.1
+   * - channel, fast_hot
+     - 6.7
+   * - channel, four mismatch samples at typical
+     - 6.2 to 6.7
+   * - power, typical
+     - 5.1
+   * - settle, slow_cold
+     - 1.1
+
+Each channel run now meets its budget of 10 minutes, and the power run its
+10. The channel runs with the routed sequencer's grouped delays took 8% more
+accepted time points and 2% more Newton iterations than with the zero-delay
+RTL at slow_hot (``doc/notes/routed_delays_channel.rst``). The channel's post
+script adds about 20 s of CPU for the model and its block simulations, the
+model bench takes about a minute of CPU a corner (52 to 59 s in ``signoff
+sim`` runs at each corner), the flow about 30 s of wall time on 2 cores, and
+the bank bench about 50 s a corner with its model.

@@ -67,6 +67,15 @@ def number(value):
     return f"{value:.4g}"
 
 
+def worst(spec, found):
+    """Of several values at one corner, the one nearest failing: the least under a lower bound, the
+    greatest under an upper one, the farthest from the middle of a band."""
+    if "min" in spec and "max" in spec:
+        middle = (spec["min"] + spec["max"]) / 2
+        return max(found, key=lambda value: abs(value - middle))
+    return min(found) if "min" in spec else max(found)
+
+
 def corner_lines(config, values, sources):
     """[(row text, limit, source, {corner: value})] for the rows judged at corners, in configuration order."""
     lines = []
@@ -76,7 +85,8 @@ def corner_lines(config, values, sources):
         if found is None:
             lines.append((spec.get("about") or spec["name"], limit_text(spec), "not measured in this run", {}))
             continue
-        at_corners = {where: value for where, (value, _) in found.items() if where in config["corners"]}
+        at_corners = {where: worst(spec, [value for value, _ in values]) for where, values in found.items()
+                      if where in config["corners"]}
         if not at_corners:
             continue
         if unknown := [where for where in found if where not in config["corners"] and not SAMPLE.match(where)]:
@@ -90,9 +100,9 @@ def sample_lines(config, values, sources):
     lines = []
     for spec in config["spec"]:
         by_corner = {}
-        for where, (value, _) in values.get(spec["name"], {}).items():
+        for where, found in values.get(spec["name"], {}).items():
             if match := SAMPLE.match(where):
-                by_corner.setdefault(match.group(1), []).append(value)
+                by_corner.setdefault(match.group(1), []).append(worst(spec, [value for value, _ in found]))
         for corner, found in by_corner.items():
             if len(found) != spec.get("samples", 0):
                 raise DataError(f"row {spec['name']}: {len(found)} samples at {corner}, "

@@ -103,6 +103,10 @@ def run_figures(report):
     """(run, {corner: (nf_db, gain_db, netlist)}) of a sign-off run from its report.json and spec/values.csv."""
     run, values = read_values(report, (NF_ROW, GAIN_ROW))
     table = Path(report).parent / "spec" / "values.csv"
+    for row, by_corner in values.items():
+        if several := [corner for corner, found in by_corner.items() if len(found) != 1]:
+            raise DataError(f"{table}: row {row} has more than one value at {several[0]}")
+        values[row] = {corner: found[0] for corner, found in by_corner.items()}
     if set(values[NF_ROW]) != set(values[GAIN_ROW]):
         raise DataError(f"{table}: rows {NF_ROW} and {GAIN_ROW} cover different corners")
 

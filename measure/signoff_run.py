@@ -41,7 +41,8 @@ def worst_figure(run, row, report):
 
 
 def read_values(report, rows=None):
-    """{row: {where: (value, netlist)}} from spec/values.csv beside report.json, for the given rows or all.
+    """{row: {where: [(value, netlist), ...]}} from spec/values.csv beside report.json, for the given rows
+    or all. A bench may print several values of a row at one corner.
 
     Each row must hold the report's worst value, so a table left from another run is refused.
     """
@@ -62,7 +63,8 @@ def read_values(report, rows=None):
         where = f"{table}:{index}"
         if not line.get("where"):
             raise DataError(f"{where}: no corner")
-        values.setdefault(row, {})[line["where"]] = (finite(line.get("value"), where), line.get("netlist") or "")
+        values.setdefault(row, {}).setdefault(line["where"], []).append(
+            (finite(line.get("value"), where), line.get("netlist") or ""))
 
     if not values:
         raise DataError(f"{table}: no values")
@@ -70,26 +72,28 @@ def read_values(report, rows=None):
         if not by_corner:
             raise DataError(f"{table}: no values of row {row}")
         worst = worst_figure(run, row, report)
-        if not any(math.isclose(value, worst, rel_tol=1e-6) for value, _ in by_corner.values()):
+        if not any(math.isclose(value, worst, rel_tol=1e-6) for found in by_corner.values() for value, _ in found):
             raise DataError(f"{table}: row {row} does not hold the report's worst, {worst:g}")
     return run, values
 
 
 def read_config(config):
-    """The configuration with the files it includes, as one table.
+    """The configuration with the files it includes, as one table, an included file's entries first.
 
     corners is {name: table} in the order given; spec, bench, cell and goal are lists; library is a table.
     """
     merged = {"corners": {}, "spec": [], "bench": [], "cell": [], "goal": [], "library": {}}
-    pending = [Path(config)]
-    while pending:
-        path = pending.pop(0)
+
+    def load(path, seen):
+        if path in seen:
+            raise DataError(f"{path}: includes itself")
         try:
             table = tomllib.loads(path.read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise DataError(f"{path}: cannot read ({error})") from error
         included = table.get("include", [])
-        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        for name in [included] if isinstance(included, str) else included:
+            load(Path(name), seen | {path})
         for corner in table.get("corner", []):
             if "name" not in corner or not isinstance(corner.get("temp"), (int, float)):
                 raise DataError(f"{path}: a [[corner]] without a name or a temperature")
@@ -97,6 +101,8 @@ def read_config(config):
         for key in ("spec", "bench", "cell", "goal"):
             merged[key] += table.get(key, [])
         merged["library"] |= table.get("library", {})
+
+    load(Path(config), frozenset())
     if not merged["corners"]:
         raise DataError(f"{config}: no [[corner]] entries")
     return merged

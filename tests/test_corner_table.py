@@ -171,6 +171,25 @@ def test_row_missing_from_the_run_is_said_so(tmp_path):
     assert rows_of(out.read_text())["agreement"] == ["agreement", "at most 1 dB", "not measured in this run", "", ""]
 
 
+def test_several_values_at_a_corner_show_the_worst():
+    lower, upper, band = {"min": 0}, {"max": 1}, {"min": -0.05, "max": 0.05}
+    for found in ([0.27, 0.39, 0.31], [0.39, 0.31, 0.27]):
+        assert corner_table.worst(lower, found) == 0.27
+        assert corner_table.worst(upper, found) == 0.39
+    for found in ([-0.03, 0.02], [0.02, -0.03]):
+        assert corner_table.worst(band, found) == -0.03
+
+
+def test_several_values_of_a_row_in_the_table(tmp_path):
+    values = dict(VALUES, agreement={"typical": 0.2, "slow_hot": 0.7})
+    folder = write_project(tmp_path, values)
+    table = folder / "run" / "spec" / "values.csv"
+    table.write_text(table.read_text() + "agreement,typical,0.45,dB,schematic\n")
+    result, out = cli(folder, "--source", "model=model")
+    assert result.returncode == 0, result.stderr
+    assert rows_of(out.read_text())["agreement"][3:] == ["0.45", "0.7"]
+
+
 def test_limit_text():
     assert corner_table.limit_text({"min": -0.05, "max": 0.05, "unit": "V"}) == "-0.05 to 0.05 V"
     assert corner_table.limit_text({"max": 0}) == "at most 0"

@@ -123,6 +123,10 @@ def broken_runs(folder):
     table.write_text(table.read_text().replace("conversion_gain,typical,22.23,dB,schematic\n", ""))
 
     runs["unknown corner"] = write_run(folder / "unknown", corners={"nowhere": (3.5, 22.0)})
+
+    runs["two values at a corner"] = write_run(folder / "twice")
+    table = folder / "twice" / "spec" / "values.csv"
+    table.write_text(table.read_text() + "lnta_nf,typical,3.9,dB,schematic\n")
     return runs
 
 

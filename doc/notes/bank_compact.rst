@@ -67,7 +67,7 @@ drops, each 0.21 um from grounded lines, so its wiring to ground is 1.86 times
 the units' capacitance and every cell is about 2.9 times the 0.4 pF that the
 sampler was sized for.
 
-Fix tried. A third drawing (commit ceee3ed, reverted by the next one) puts the
+Fix. A third drawing, the one now in ``layout/sinc_core.tcl``, puts the
 192 halves in one array of 12 columns by 16 rows, 8 rows above and 8 below
 the centre line, ringed by dummies, with the switch lanes left of it and a
 ballast field right of it. A group's halves form one cluster of rows in one
@@ -133,7 +133,9 @@ The channel run at typical took 168.2 s of analysis and 21,063 time points.
 The drawing's own planted fault drew the lower halves of columns 0 and 11
 unmirrored. LVS passed with it, and unit_centroid read 50.05 um.
 
-Why it was not kept. bank_model_agreement misses at slow_cold, where the bench
+These figures were taken with the zero-delay sequencer RTL and the 4/8 um phase
+drivers. At first the drawing was not kept, for this reason: bank_model_agreement
+missed at slow_cold, where the bench
 reads 54.14 dB and the model 57.87 dB. In a copy of the slow_cold run whose
 extracted bank had every group node's wiring and coupling replaced by 0.356
 times its units' capacitance to vss, rerun by hand, the bench read 55.5 dB and
@@ -148,7 +150,15 @@ the model to 58.9, 59.9 and 61.7 dB and left the bench at 54.3 to 54.6 dB, so
 no ballast setting meets the row either. Terminal lines 2.2 um apart cut the
 sampling lines from about 100 to 52 fF to ground, but the bench then read
 53.41 dB at slow_cold and 54.87 dB at typical and the agreement missed at
-slow_hot too (2.40 dB), so the recorded drawing keeps them 0.82 um apart.
+slow_hot too (2.40 dB), so the drawing keeps them 0.82 um apart.
+
+The drawing was then adopted for its 3 dB of channel gain, and the model's
+bank mode was made to follow each phase's switches by their measured on and
+off delays, with the integrate switches' on-conductance in series with the
+source (``doc/notes/model_switch_timing.rst``). With the routed sequencer's
+delays and the 8/16 um phase drivers, the sign-off run of ``.ci/run`` reads
+54.79 to 58.88 dB on the bank bench and a model difference of 0.25 to 1.83 dB
+(slow_cold), within the row's 2 dB at every corner (``doc/layout.rst``).
 
 Smaller slips found by the checks on the third drawing:
 
