@@ -302,7 +302,8 @@ bench or run that covers it.
        fault is aimed at the model bench, and the post's block simulations
        take seconds.
      - CPU-minutes and wall time of ``.ci/run`` in each landing's record
-       (``doc/runtime.rst``).
+       (``doc/runtime.rst``: 65.3 CPU-minutes and 11.2 minutes of wall time
+       on 8 cores in the sign-off run with the model and the flow).
    * - R29
      - serious
      - A Monte Carlo of per-group taps alone would miss the coupling and
@@ -312,7 +313,9 @@ bench or run that covers it.
        output nodes, couplings included, and conserves charge on floating
        nodes; the bank's post script runs it in bank mode.
      - ``bank`` at every corner (project row ``bank_model_agreement``,
-       within 2 dB).
+       within 2 dB; 1.83 dB at slow_cold at worst), with the model's bank
+       mode following each phase's measured switch timing
+       (``doc/notes/model_switch_timing.rst``).
    * - R30
      - minor
      - The switches add about 13 fF a unit to each group node, which no
