@@ -43,7 +43,7 @@ Ports
      - the sequencer's phases, active high
    * - out_ip, out_in, out_qp, out_qn
      - output
-     - buffered filter outputs, one PMOS follower |vgs| above the filter outputs, for 0.3 pF loads
+     - buffered filter outputs, one PMOS follower gate-source voltage above the filter outputs, for 0.3 pF loads
 
 The sequencer (``rtl/sequencer.sv``) takes clk2, lo_half and rst_n and drives
 the 42 phases. Its bit map is:
