@@ -302,8 +302,9 @@ bench or run that covers it.
        fault is aimed at the model bench, and the post's block simulations
        take seconds.
      - CPU-minutes and wall time of ``.ci/run`` in each landing's record
-       (``doc/runtime.rst``: 65.3 CPU-minutes and 11.2 minutes of wall time
-       on 8 cores in the sign-off run with the model and the flow).
+       (``doc/runtime.rst``: 65.3 and 74.5 CPU-minutes and 11.2 and 12.5
+       minutes of wall time on 8 cores in two sign-off runs with the model
+       and the flow).
    * - R29
      - serious
      - A Monte Carlo of per-group taps alone would miss the coupling and

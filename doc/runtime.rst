@@ -394,14 +394,15 @@ The figures above were taken on an earlier 8-core machine. The machine that
 ran the sign-off with the model, the routed sequencer and the third bank
 drawing (8 cores of an AMD EPYC) runs the same channel deck about four times
 faster: 3.3 to 4.2 minutes of CPU alone at typical, with about 105,000 Newton
-iterations at 2 ms each. The sign-off run of ``.ci/run`` from a fresh clone
-with an empty HOME took 11.2 minutes of wall time and 65.3 CPU-minutes in all
-(``/usr/bin/time``: 3,890 s of user and 26 s of system time over every
-process), against the budgets of 30 minutes and 180 CPU-minutes. The spec
-check of ``signoff/rio_sinc.toml`` took 450 s of wall time and its faults
-180 s, and the drawn bank's configuration 148 s in all. ngspice's total
-analysis time of each long run, with up to twelve simulations sharing the
-cores:
+iterations at 2 ms each. Two sign-off runs of ``.ci/run`` from fresh clones
+with an empty HOME, on the same circuits and benches and with the same
+figures, took 11.2 and 12.5 minutes of wall time and 65.3 and 74.5
+CPU-minutes in all (``/usr/bin/time``, user and system time over every
+process), against the budgets of 30 minutes and 180 CPU-minutes. In the
+second, the last before this record, the spec check of
+``signoff/rio_sinc.toml`` and its faults took most of the time, and ngspice's
+total analysis time of each long run, with up to twelve simulations sharing
+the cores, was:
 
 .. list-table::
    :header-rows: 1
@@ -409,21 +410,24 @@ cores:
    * - Run
      - Minutes
    * - channel, typical
-     - 6.6
+     - 7.7
    * - channel, slow_cold
-     - 6.7
+     - 7.6
    * - channel, slow_hot
-     - 5.9
+     - 7.4
    * - channel, fast_cold
-     - 7.1
+     - 8.5
    * - channel, fast_hot
-     - 6.7
+     - 7.7
    * - channel, four mismatch samples at typical
-     - 6.2 to 6.7
+     - 7.4 to 7.8
    * - power, typical
-     - 5.1
+     - 6.4
    * - settle, slow_cold
-     - 1.1
+     - 1.5
+
+In the first run the same runs took 5.9 to 7.1 minutes (channel), 5.1 (power)
+and 1.1 (settle).
 
 Each channel run now meets its budget of 10 minutes, and the power run its
 10. The channel runs with the routed sequencer's grouped delays took 8% more
