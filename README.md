@@ -91,7 +91,7 @@ Two commands do all the set-up and checking on a machine with the tools
 below, and install the Python packages that the measurements import. The
 first runs the whole channel at the typical corner (about 4 minutes) and
 writes its output spectrum to `doc/channel_spectrum.png`; the second runs the
-tests and the whole sign-off (about 10 minutes on 8 cores).
+tests and the whole sign-off (11 to 13 minutes on 8 cores).
 
 ```
 make channel
