@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .cli import format_figures
+from .signoff_run import finite
 from .wrdata import DataError
 
 PROG = "measure.flow"
@@ -38,13 +39,6 @@ BRIDGE_DELAY = 0.002
 LINE = re.compile(r"delay phase_([iq])\[(\d+)\] (rise|fall) (rise|fall) (max|min) (\S+) (\S+)")
 
 
-def number(text, where):
-    try:
-        return float(text)
-    except ValueError:
-        raise DataError(f"{where}: '{text}' is not a number") from None
-
-
 def read_timing(path):
     """Slacks and {(ring, bit, edge, output edge, limit): (delay, slew)} of one corner's report."""
     path = Path(path)
@@ -59,11 +53,11 @@ def read_timing(path):
         if not words or words[0] == "corner":
             continue
         if words[0] in ("setup_slack", "hold_slack") and len(words) == 2:
-            slacks[words[0]] = number(words[1], where)
+            slacks[words[0]] = finite(words[1], where)
         elif (match := LINE.fullmatch(line.strip())):
             ring, bit, edge, output, limit = match.group(1), int(match.group(2)), *match.group(3, 4, 5)
-            delays[(ring, bit, edge, output, limit)] = (number(match.group(6), where),
-                                                        number(match.group(7), where))
+            delays[(ring, bit, edge, output, limit)] = (finite(match.group(6), where),
+                                                        finite(match.group(7), where))
         elif words == ["end"]:
             ended = True
         else:

@@ -558,9 +558,9 @@ def plot_montecarlo(path, nominal, samples, corner):
     plt.close(figure)
 
 
-def run_channel_model(corner, stimulus, analysis):
+def run_channel_model(corner, stimulus, analysis, samples=MC_SAMPLES):
     network, norton = channel_network(corner, stimulus, [stimulus.wanted, stimulus.alias])
-    lines = analysis_lines(network, norton, mismatch_coefficient(corner.header)) if analysis else []
+    lines = analysis_lines(network, norton, mismatch_coefficient(corner.header), samples=samples) if analysis else []
     return run_model(network, corner.folder, lines), network
 
 
@@ -595,9 +595,7 @@ def bench(argv):
         raise DataError(f"--samples must be at least 1, got {options.samples}")
     corner = blocks.corner_from_environment()
     stimulus = channel_stimulus(options.deck)
-    network, norton = channel_network(corner, stimulus, [stimulus.wanted, stimulus.alias])
-    lines = analysis_lines(network, norton, mismatch_coefficient(corner.header), samples=options.samples)
-    result = run_model(network, corner.folder, lines)
+    result, _ = run_channel_model(corner, stimulus, analysis=True, samples=options.samples)
     figures = channel_figures(result, stimulus.amplitude)
     nominal, samples = read_montecarlo(corner.folder / "montecarlo.txt", samples=options.samples)
     frequency, response = read_sweep(corner.folder / "sweep.txt")
