@@ -3,7 +3,8 @@ rio-sinc lnta common-mode feedback loop gain
 .include spice/bias.spice
 .include spice/lnta.spice
 .include benches/rf_match.inc
-.include benches/sampler_lti.inc
+.include spice/sampler.spice
+.include benches/sampler_held.inc
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -15,8 +16,8 @@ xmatch src_p src_n rf_p rf_n deg_p deg_n 0 rf_match
 rsource_p src_p 0 25
 rsource_n src_n 0 25
 
-* next stage, the sampler's in-band equivalent
-xload out_p out_n vcm 0 sampler_lti
+* next stage, the sampler held in one window
+xload vdd 0 out_p out_n vcm sampler_held
 
 * probes at the cut, a series voltage and a shunt current into the bias side
 vprobe sense_bias sense_lnta dc 0 ac 1
