@@ -302,8 +302,8 @@ Wake-up
 -------
 
 Every bench starts the floating sampling network at vcm, so no run shows the
-wake-up from power-on. It is estimated here from the component values of the
-netlists and the extracted bank. The vcm divider (four rppd units of 19.9 kohm
+wake-up from power-on. The recovery of vcm is estimated here from the
+component values of the netlists and the extracted bank. The vcm divider (four rppd units of 19.9 kohm
 at typical, from an operating point of one unit) has a Thevenin resistance of
 15.0 kohm and is decoupled by 20.2 pF of MIM. The first resets of the three
 banks connect the cells to vcm, and the reads and the sampling pairs bring the
@@ -314,7 +314,10 @@ the same level. If every floating node starts at 0 V, that is 34.5 pF in all
 of the first three hops pulls vcm from 0.300 V to 0.111 V. The divider then
 restores it with a time constant of 15.0 kohm times 54.7 pF, 0.82 us. vcm is
 within 3 mV (1%) of its final value after about 3.4 us at typical. At the
-slow corners the resistors and capacitors are both 10% higher and the first
-valid sample comes after about 4.1 us. The bias starts within 29 ns of its
-supply (startup bench), so the divider sets the wake-up time. These figures
-are an estimate and were not simulated.
+slow corners the resistors and capacitors are both 10% higher and vcm takes
+about 4.1 us. These vcm figures are an estimate and were not simulated. The
+bias reference starts within 29 ns of its release from the zero-current state
+with the supply up (startup bench). The LNTA's gate bias reaches the input
+pair through the 50 kohm gate resistors, which charge the match's 100 pF
+dc-block capacitors with a 5 us time constant. The LNTA is still off 3.4 us
+after power-on, so this, not vcm, sets the wake-up time, which is not stated.

@@ -262,8 +262,10 @@ bench or run that covers it.
      - minor
      - Every bench starts the floating sampling network at vcm, and no
        document gave the time to the first valid sample after power-on.
-     - The datasheet states the wake-up time as an estimate from the vcm
-       divider's time constant and the charge of the first resets.
+     - The datasheet estimates vcm's recovery from the divider's time
+       constant and the charge of the first resets, and leaves the wake-up
+       time unstated, since the LNTA's gate bias charges the match's 100 pF
+       dc blocks through 50 kohm (5 us).
      - Datasheet, Wake-up (an estimate, not simulated).
    * - R25
      - serious

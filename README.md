@@ -81,7 +81,9 @@ names. Every corner's value is in the datasheet (`doc/datasheet.rst`).
 The receiver noise figure, the LNTA's with the kT/C of the sinc² cells and
 output hold added, is an estimate of 5.0 dB at typical and 4.0 to 6.7 dB over
 the corners (`doc/receiver_nf.rst`). The wake-up time after power-on is
-estimated at about 3.4 us at typical (`doc/datasheet.rst`). The sinc²
+not stated: the LNTA's gate bias charges the match's dc-block capacitors with
+a 5 us time constant, and the LNTA is still off 3.4 us after power-on
+(`doc/datasheet.rst`). The sinc²
 coefficients referred to dec, fitted from the multitone run of `make impulse`
 at typical, are in `doc/impulse_response.rst`.
 
