@@ -1,9 +1,6 @@
-* sampler held in its I+ window, as the lnta's common-mode load
-*
-* The history capacitor floats between the sides and the rotated cells carry the
-* differential charge, so the common mode at dec sees Cdec in series with the
-* switches, the sampling node and its cell, and no resistive path to vcm.
-* Holding one window on keeps exactly that load with the sampler's own devices.
+* sampler held in its I+ window, the lnta's common-mode load
+* the history capacitor floats between the sides, so the common mode at dec sees Cdec in series
+* with the switches, the sampling node and its cell, and no resistive path to vcm
 
 .subckt sampler_held vdd vss out_p out_n vcm
 xsampler vdd vss on off off off out_p out_n

@@ -46,4 +46,10 @@ Xr_sense_u1 vdd sense_u1 vss rppd w=0.5u l=19.5u
 Xr_sense_u2 sense_u1 sense_u2 vss rppd w=0.5u l=19.5u
 Xr_sense_u3 sense_u2 cm_sense vss rppd w=0.5u l=19.5u
 
+* cmfb compensation
+* miller capacitor from the centre tap, which carries the common mode alone, to the trim loads' gates;
+* it makes cm_ctrl the dominant pole whatever capacitance the sampler hangs on the outputs,
+* and RL/2 in series keeps its zero in the left half plane
+Xc_cmfb ctap cm_ctrl cap_cmim w=25u l=25u
+
 .ends lnta
