@@ -72,7 +72,8 @@ Blocks
      - Contents
    * - ``lnta``
      - NMOS pair (504/0.7 um per side) with cascodes, PMOS loads at 2 um and 1 um, a centre-tapped rppd load
-       RL of 2.9 kohm between the outputs, CMFB sense at the centre tap through a 10 and 30 kohm divider
+       RL of 2.9 kohm between the outputs, CMFB sense at the centre tap through a 10 and 30 kohm divider,
+       and a 0.94 pF CMFB compensation capacitor from the centre tap to the CMFB-controlled loads' gates
    * - ``bias``
      - cascoded beta-multiplier constant-gm reference on two units of RL's rppd, with its degenerated device's
        bulk on its source, start-up on both mirror gates, cascoded mirrors, vcm = vdd/4, the CMFB amplifier
@@ -107,7 +108,10 @@ routed sequencer's clk2-to-phase delays of their Liberty corner
 (``benches/sequencer_delays.inc``). The power bench runs the synthesised
 sequencer on the kit's standard-cell transistors. The LNTA benches
 (lnta_terms, noise, match, stability, startup, iip3) are schematic only. The
-model rows come from the real-number model with its block simulations at the
+stability bench loads the LNTA with the sampler netlist held in its I+ window
+and a 0.4 pF cell on each sampling node, which is the sampler's common-mode
+load. The other LNTA benches load it with the sampler's in-band equivalent.
+The model rows come from the real-number model with its block simulations at the
 corner, the bank rows from the extracted bank alone, and the flow rows from
 the routed sequencer.
 
@@ -120,12 +124,12 @@ the routed database, and the flow bench prints each Liberty corner's figure
 Mismatch. The row ``alias_rejection_mismatch`` runs the whole channel at
 typical with four fixed-seed mismatch samples (``.option seed`` 1 to 4, the
 kit's mismatch models of the MOS devices, resistors and capacitors, every unit
-capacitor its own instance, the extracted bank): 20.84 to 21.24 dB of gain and
-65.24 to 68.25 dB of alias rejection. The model's Monte Carlo draws every half
+capacitor its own instance, the extracted bank): 20.85 to 21.26 dB of gain and
+63.82 to 68.94 dB of alias rejection. The model's Monte Carlo draws every half
 unit, history unit and Cdec from the kit's mismatch (1% over the square root
 of the area in um², 0.175% for a 50 fF half), 1000 samples with seed 1 at
 every corner: its worst rejection is 79.33 (fast_hot) to 80.76 dB. The gain spreads
-2.69 dB over the five corners (goal ``gain_spread_db``, limit 4 dB).
+2.68 dB over the five corners (goal ``gain_spread_db``, limit 4 dB).
 
 The output spectrum of the channel run at typical in the sign-off run above
 (extracted bank, routed delays, two tones of -40 dBm, 64 output samples,
@@ -254,11 +258,11 @@ there rather than a requirement.
 In the run of ``make crossed`` on the final design (schematic LNTA and bias,
 extracted bank and routed delays in the settle and channel runs), every LNTA
 and bias row held at every crossing: S11 -8.4 dB at worst, noise figure
-4.37 dB at worst, phase margin 56 deg or more, start-up within 52 ns, output
-CM within 25 mV. The settle bench read 0.05 to 0.51% at the seven crossings.
+4.37 dB at worst, phase margin 68.5 deg or more, start-up within 52 ns, output
+CM within 25 mV. The settle bench read 0.07 to 0.53% at the seven crossings.
 The channel at the crossings of least and most predicted gain gave 19.14 dB
-(fast_hot_1v08_low_r_high_c) and 21.64 dB (slow_cold_low_rc), with 60.1 and
-63.4 dB of alias rejection and a model error of 0.25 and 0.04 dB.
+(fast_hot_1v08_low_r_high_c) and 21.65 dB (slow_cold_low_rc), with 59.9 and
+62.4 dB of alias rejection and a model error of 0.25 and 0.05 dB.
 ``s11_typical`` reads -8.4 dB at two hot crossings at 1.08 V, where its -10 dB
 typical-only limit does not apply.
 

@@ -10,8 +10,9 @@ were fixed in the design.
 Findings R10 to R20 came from a review of the revised plan and of the first
 transistor-level channel, and were fixed in the design that followed.
 Findings R21 to R31 came from a review of the second landing and of the plan
-for the model, the routed sequencer and the redrawn bank. Each row names the
-bench or run that covers it.
+for the model, the routed sequencer and the redrawn bank. R32 came from a
+simulation of the CMFB loop with the sampler itself as its load. Each row
+names the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +196,9 @@ bench or run that covers it.
        vcm, while the sampler is about 1.3 kohm a side in band with a
        floating history capacitor.
      - A stated linear equivalent of the sampler (``benches/sampler_lti.inc``)
-       loads the LNTA in every AC bench.
-     - ``noise``, ``match``, ``iip3``, ``stability`` and ``lnta_terms``.
+       loads the LNTA in its in-band benches, and the CMFB loop sees the
+       sampler itself (R32).
+     - ``noise``, ``match``, ``iip3`` and ``lnta_terms``.
    * - R18
      - serious
      - The buffers' margin was read at -40 dBm; near compression the output
@@ -332,3 +334,9 @@ bench or run that covers it.
      - The flow bench computes each node's margin at each Liberty corner
        from the routed delays.
      - ``flow`` row ``break_before_make`` (0.273 ns worst, node i0 at slow).
+   * - R32
+     - serious
+     - Held in one window, the sampler leaves the LNTA's common mode no
+       resistive path, and the CMFB loop kept 36.4 deg at fast_cold.
+     - 0.94 pF from RL's centre tap to cm_ctrl.
+     - ``stability`` on the held sampler (row ``loop_stability``).

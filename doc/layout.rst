@@ -277,8 +277,8 @@ Channel benches on the extraction
 ---------------------------------
 
 In the sign-off run of ``.ci/run`` the channel on this extraction gives
-19.39 to 22.07 dB of conversion gain and 62.07 to 71.26 dB of alias rejection
-over the corners (21.21 dB and 71.26 dB at typical). The compact drawing
+19.39 to 22.07 dB of conversion gain and 64.75 to 80.15 dB of alias rejection
+over the corners (21.21 dB and 67.83 dB at typical). The compact drawing
 before it, with 1.86 times the units' capacitance in wiring, gave 17.93 dB at
 typical, and the first drawing 21.04 dB (``signoff sim signoff/rio_sinc.toml
 channel --corner typical --samples 0`` on each).

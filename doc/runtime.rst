@@ -387,7 +387,7 @@ include, took 22.4 minutes, with 18.6 to 21.0 minutes for each channel run,
 meets its 30 minutes. Every channel run misses its 10
 minutes and stands on ``signoff/pending``.
 
-Run time on the present machine
+Run time on an AMD EPYC machine
 -------------------------------
 
 The figures above were taken on an earlier 8-core machine. The machine that
@@ -437,3 +437,44 @@ script adds about 20 s of CPU for the model and its block simulations, the
 model bench takes about a minute of CPU a corner (52 to 59 s in ``signoff
 sim`` runs at each corner), the flow about 30 s of wall time on 2 cores, and
 the bank bench about 50 s a corner with its model.
+
+Run time on an Intel Xeon machine
+---------------------------------
+
+The sign-off with the compensated CMFB loop ran on 8 cores of an Intel Xeon
+at 2.0 GHz, which takes about three times as long as the AMD EPYC machine for
+each Newton iteration (5 ms). Alone, the channel run at fast_cold took 12.6
+minutes of CPU with the compensation capacitor and 13.0 minutes without it
+(``signoff sim ... channel --corner fast_cold``, 120,612 Newton iterations
+with it), the model bench 2.7 minutes at typical and the flow bench 1.6
+minutes of wall time. ``make test`` took 29.7 minutes of wall time and 173.0
+CPU-minutes (``/usr/bin/time``), with one scratch channel simulation beside
+it for its first 15 minutes. ngspice's total analysis time of each long run,
+with up to twelve simulations sharing the cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Minutes
+   * - channel, typical
+     - 19.4
+   * - channel, slow_cold
+     - 19.2
+   * - channel, slow_hot
+     - 18.3
+   * - channel, fast_cold
+     - 20.7
+   * - channel, fast_hot
+     - 19.3
+   * - channel, four mismatch samples at typical
+     - 19.0 to 19.6
+   * - power, typical
+     - 14.1
+   * - settle, slow_cold
+     - 3.5
+
+On this machine the channel runs miss their budget of 10 minutes, the power
+run its 10 and the model bench its 2 minutes a corner, and they stand on
+``signoff/pending``. The whole CI meets 30 minutes and 180 CPU-minutes with
+little to spare.

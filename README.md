@@ -48,9 +48,9 @@ names. Every corner's value is in the datasheet (`doc/datasheet.rst`).
 |---|---|---|---|---|---|
 | Conversion gain, typical (function_typical) | channel | at least 14 dB | 21.21 dB | | met |
 | Conversion gain | channel | at least 14 dB | 19.39 dB (slow_hot) | 19.39 to 22.07 dB | met |
-| Gain spread over corners | channel | at most 4 dB | 2.69 dB | | met |
-| Alias rejection | channel | at least 40 dB | 62.07 dB (slow_cold) | 62.07 to 71.26 dB | met |
-| Alias rejection, 4 mismatch samples | channel | at least 40 dB | 65.24 dB | 65.24 to 68.25 dB | met |
+| Gain spread over corners | channel | at most 4 dB | 2.68 dB | | met |
+| Alias rejection | channel | at least 40 dB | 64.75 dB (slow_cold) | 64.75 to 80.15 dB | met |
+| Alias rejection, 4 mismatch samples | channel | at least 40 dB | 63.82 dB | 63.82 to 68.94 dB | met |
 | Model agreement on conversion gain | channel | at most 1 dB | 0.29 dB (fast_cold) | 0.03 to 0.29 dB | met |
 | Alias rejection, model Monte Carlo worst of 1000 | model | at least 40 dB (stretch 50 dB) | 79.33 dB (fast_hot) | 79.33 to 80.76 dB | met |
 | Model conversion gain | model | at least 14 dB | 19.32 dB (slow_hot) | 19.32 to 21.79 dB | met |
@@ -61,16 +61,16 @@ names. Every corner's value is in the datasheet (`doc/datasheet.rst`).
 | Group centroid offset, drawn bank | centroid | at most 0.5 um | 2.1e-14 um | | met |
 | I/Q gain difference | channel | at most 1 dB | 0.024 dB (slow_hot) | | met |
 | Wanted sideband over image, I + jQ | channel | at least 20 dB | 41.7 dB (slow_cold) | | met |
-| Buffer current-source margin | channel | at least 0.1 V | 0.176 V (slow_cold) | 0.176 to 0.469 V | met |
+| Buffer current-source margin | channel | at least 0.1 V | 0.176 V (slow_cold) | 0.176 to 0.468 V | met |
 | LNTA output common mode against vdd/2 | lnta_terms | within 50 mV | +25 mV (fast_hot) | -21 to +25 mV | met |
-| Charge-sharing residue | settle | at most 1% at slow_cold | 0.16% | | met |
+| Charge-sharing residue | settle | at most 1% at slow_cold | 0.15% | | met |
 | LNTA noise figure with the match | noise | at most 5 dB | 4.51 dB (slow_hot) | 2.81 to 4.51 dB | met |
 | S11, 425 to 443 MHz, typical | match | at most -10 dB | -14.95 dB | | met |
 | S11, 425 to 443 MHz | match | at most -7 dB | -7.87 dB (fast_hot) | -14.95 to -7.87 dB | met |
 | LNTA IIP3 (stretch) | iip3 | at least -20 dBm | -13.1 dBm (typical) | | met |
 | Supply power, sequencer included | power | at most 16 mW | 7.62 mW (typical) | | met |
 | Select pulses missing or extra, selects overlapping | power | none | none (typical) | | met |
-| CMFB loop phase margin | stability | at least 45 deg | 51.4 deg (fast_cold) | 51.4 to 67.1 deg | met |
+| CMFB loop phase margin | stability | at least 45 deg | 65.1 deg (fast_cold) | 65.1 to 78.3 deg | met |
 | Bias start-up from the stuck state | startup | at most 5 us | 0.029 us (fast_hot) | 0.008 to 0.029 us | met |
 | Sequencer bench failures, unknown outputs | logic | 0, 0 | 0, 0 | | met |
 | Routed setup slack at 867.84 MHz, 5% derate | flow | at least 0 ns | 0.000 ns (slow, the load latch borrows) | 0.205 ns at fast | met |
@@ -91,9 +91,11 @@ at typical, are in `doc/impulse_response.rst`.
 
 Two commands do all the set-up and checking on a machine with the tools
 below, and install the Python packages that the measurements import. The
-first runs the whole channel at the typical corner (about 4 minutes) and
-writes its output spectrum to `doc/channel_spectrum.png`; the second runs the
-tests and the whole sign-off (11 to 13 minutes on 8 cores).
+first runs the whole channel at the typical corner (4 minutes on an AMD EPYC,
+about 13 on a 2.0 GHz Intel Xeon) and writes its output spectrum to
+`doc/channel_spectrum.png`. The second runs the tests and the whole sign-off
+(11 to 13 minutes on 8 cores of the AMD EPYC, about 30 on the Intel Xeon,
+`doc/runtime.rst`).
 
 ```
 make channel
