@@ -85,6 +85,8 @@ datasheet: deps
 test: deps build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-sinc-core signoff-channel
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 signoff-sinc-core:
 	$(SIGNOFF) run signoff/sinc_core.toml

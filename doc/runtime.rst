@@ -474,6 +474,10 @@ with up to twelve simulations sharing the cores:
    * - settle, slow_cold
      - 3.5
 
+A run of ``.ci/run`` from a fresh clone with an empty HOME then took 28.8
+minutes of wall time and 177.0 CPU-minutes, installs included, with the same
+figures.
+
 On this machine the channel runs miss their budget of 10 minutes, the power
 run its 10 and the model bench its 2 minutes a corner, and they stand on
 ``signoff/pending``. The whole CI meets 30 minutes and 180 CPU-minutes with

@@ -104,7 +104,8 @@ make test
 
 `make test` builds the RTL views and the drawn bank, runs the measurement
 tests (pytest) and then `signoff run signoff/sinc_core.toml` and
-`signoff run signoff/rio_sinc.toml` side by side, printing each when it ends.
+`signoff run signoff/rio_sinc.toml` side by side, printing each when it ends,
+and last prints `signoff/pending`.
 The flow bench runs the OpenROAD flow on the sequencer itself (`make flow`),
 beside the other benches. Longer sweeps are make targets whose results are
 committed: `make crossed` (block benches at crossings outside the locked
